@@ -12,7 +12,7 @@ CELLS := bandgap scaling biasgen buffer lvlshift decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main netlist schematics test unit signoff clean
+.PHONY: all main netlist schematics test unit signoff crossings clean
 
 all: main
 
@@ -45,6 +45,17 @@ signoff: netlist
 	  signoff run $$config || exit 1; \
 	  $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
+
+# each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI; the output is recorded, misses included
+CROSSING_BENCHES := vref stab top_fast top_lp startup lvlshift mode_switch
+CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
+crossings: netlist
+	record=runs/$$(date +%F)_crossings; mkdir -p $$record; \
+	command="signoff sim signoff/crossings/blaref.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings"; \
+	echo "$$command" >$$record/command.txt; \
+	$$command 2>&1 | tee $$record/output.txt; \
+	cp build/crossings/spec/table.md build/crossings/spec/values.csv $$record/
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * Logic-domain supply and pin drivers, set by .param speed and trimcode
 
-.param speed=1 trimcode=0
+.param speed=1 trimcode=0 tswitch=1
 .param bit4={floor(trimcode/16)}
 .param bit3={floor(trimcode/8)-2*floor(trimcode/16)}
 .param bit2={floor(trimcode/4)-2*floor(trimcode/8)}
@@ -10,7 +10,8 @@
 vdvdd dvdd 0 {dvdd}
 
 * pins through 1 kOhm from the logic domain
-vspeed speed_drive 0 {speed*dvdd}
+* the speed pin toggles at tswitch, which lies beyond every run but mode_switch
+vspeed speed_drive 0 pwl(0 {speed*dvdd} {tswitch} {speed*dvdd} {tswitch+2n} {(1-speed)*dvdd})
 vtrim4 trim4_drive 0 {bit4*dvdd}
 vtrim3 trim3_drive 0 {bit3*dvdd}
 vtrim2 trim2_drive 0 {bit2*dvdd}

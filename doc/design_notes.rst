@@ -134,8 +134,11 @@ MP11 headroom
 
 MP8B out of saturation at ff_hot
   At ff_hot, where v1 sits highest, MP8B had 0.02 V of margin. MP8 is twice
-  as wide, the output units went from 8u to 6u, and the vbp_casc branch is
-  3:1 (three of nine slices stay on in low-power mode).
+  as wide, the output units went from 8u to 6u, and the vbp_casc diode runs
+  denser in low-power mode than the other lines. The notes said three of
+  nine slices stayed on while the netlist kept two. Since the mode-switch
+  repair the diode carries a slave of vbn_sink plus a fixed 1.0 uA, 7.8 uA
+  fast and 1.8 uA low power (4.4:1), and the schematic footnote says so.
 
 Mode shift
   With 720 um2 sinks the offset shift between modes was 0.16 mV sigma,
@@ -151,6 +154,33 @@ vbp_cg disturbed by the kick
   The vbp_cg line follows node x through MP12's gate capacitance, which
   doubled the low-power kick tail (281 ns instead of 105 ns at tt). A 2 pF
   cap_cmim holds vbp_cg to vdd.
+
+Bias lines that moved apart on a mode change
+  With every line fed by its own switched slices, vbp_tail reached its fast
+  value in about 15 ns while vbn_sink, with 9.5 pF of sink gates and a
+  4.5 uA diode, took over 3 us. The tail then exceeded both sinks, stage 1
+  lost its folding current, and vref fell by about 800 mV under running
+  kicks. Now one master sets vbn_sink and every PMOS line is fed by a slave
+  of it, one MN3 finger cascoded like the sinks, so every current of stage 1
+  follows one gate voltage. The master is a full sink copy at 41 uA, which
+  brings the line (about 17 pF) within 1 mV in 0.5 us at tt. Its eight
+  fast-only slices hang on a local line vpl, so their drain switching never
+  steps vpp. With 10 MHz kicks from the moment speed rises, vref now dips by
+  73 mV at most and kicks settle in 20 ns from 2 us on (mode_switch, tt).
+
+vset pushed by the input pair on a mode change
+  A master at 20.5 uA left vref 3 mV high 1 us after speed rose, with vset
+  1.1 mV high. When the tail current rises ninefold, the channel charge of
+  the 400 um2 input pair and the fold nodes' swing through its gate-drain
+  capacitance push about 90 fC into vset, which holds it only with 25 kOhm
+  and 20 pF (0.5 us). The faster master moves that charge within 0.3 us of
+  the edge, so vset is within 0.8 mV when the first kick comes 1 us later.
+
+vbp_tcfc taken to ground with vbp_cg
+  With MP12R stacked on the MP11R diode, moving the vbp_cg capacitor to vss
+  would have dragged vbp_tcfc with it and turned MP11 into a supply path.
+  The vbp_cg stack now has its own copy of MP11 (MP11G) on its own slave, so
+  vbp_tcfc stays referred to vdd.
 
 Benches
 -------

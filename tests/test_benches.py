@@ -78,6 +78,32 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(fig["settle_ns"], 64.2, delta=3)
 
 
+class ModeSwitch(unittest.TestCase):
+    # the stand-in follower recovers in 51.5 ns (52.5 ns at 1 MHz) in either
+    # mode; its low-power vset lies fake_shift above the fast one
+
+    def test_each_mode_against_its_own_static_point(self):
+        # 3 mV between the modes: a kick judged against the other mode's
+        # static point would never come within 1 mV
+        _, fig = bench("mode_switch", "shift", fake_shift="3m")
+        self.assertAlmostEqual(fig["switch_fast_ns"], 51.5, delta=3)
+        self.assertAlmostEqual(fig["switch_lp_ns"], 52.5, delta=4)
+        self.assertAlmostEqual(fig["mode_shift_mv"], -3.0, delta=0.01)
+
+    def test_slow_kicks_after_the_rise(self):
+        # the follower is slow until 1.5 us, inside the first fast run only
+        _, fig = bench("mode_switch", "slow_rise", fake_gm_first="1.6m", fake_tfirst="1.5u")
+        self.assertAlmostEqual(fig["switch_fast_ns"], 64.2, delta=3)
+        self.assertAlmostEqual(fig["switch_lp_ns"], 52.5, delta=4)
+
+    def test_slow_kicks_after_the_fall(self):
+        # slow from 10.5 us on: the low-power run only, at 1 MHz
+        _, fig = bench("mode_switch", "slow_fall", fake_gm_first="2m", fake_gm="1m",
+                       fake_tfirst="10.5u")
+        self.assertAlmostEqual(fig["switch_fast_ns"], 51.5, delta=3)
+        self.assertAlmostEqual(fig["switch_lp_ns"], 2 * 51.5, delta=6)
+
+
 class Trim(unittest.TestCase):
     # untrimmed -8.2 mV, ideal 2.5 mV steps, low-power mode shifted by 0.6 mV
 
@@ -170,6 +196,7 @@ class StateCheck(unittest.TestCase):
         "stab": ["pm_fast_deg", "pm_lp_deg"], "bgstab": ["pm_deg"], "vref": ["vref_v"],
         "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
         "psrr": ["psrr_10k_db"], "startup": ["t_ready_us", "vce_max_v"],
+        "mode_switch": ["switch_fast_ns", "switch_lp_ns"],
     }
 
     def test_dead_reference(self):
