@@ -43,6 +43,10 @@ let through_settle = 0
 let through_seen = 0
 let through_wanted = 1
 let through_low = 0
+let through_down_settle = 0
+let through_down_seen = 0
+let through_down_wanted = 1
+let through_down_low = 0
 
 * static points of both modes, pin held
 op
@@ -113,7 +117,7 @@ let const.down_low = st_lp - vecmin(v(vref) + 10*(1 - after))
 let const.down_high = vecmax(v(vref)*after) - st_lp
 
 * Low power to fast with 10 MHz kicks from the moment the pin rises: how far
-* vref falls while the bias lines move, and the last ten of 30 kicks
+* vref falls while the bias lines move, and the ten kicks from 2 us on
 let const.tper = 100n
 let const.tref = 75n
 let const.twin = 60n
@@ -134,7 +138,29 @@ let const.through_wanted = kicks_wanted
 let after = time ge tsw
 let const.through_low = st_fast - vecmin(v(vref) + 10*(1 - after))
 
-if (st_fast gt 0) & (st_lp gt 0) & (up_seen eq up_wanted) & (down_seen eq down_wanted) & (through_seen eq through_wanted)
+* Fast to low power with 1 MHz kicks from the moment the pin falls: the
+* kicks from 10 us on
+let const.tper = 1u
+let const.tref = 750n
+let const.twin = 600n
+let const.tstep = 2n
+let const.tstart = tsw + 10u
+let const.tstop = tstart + nkick*tper
+alterparam speed = 1
+alterparam kstart = 0.2u
+alterparam kper = 1u
+reset
+tran 1n $&tstop 0 $&tstep
+let const.st_vref = st_lp
+let const.st_vset = st_lp_vset
+.include $ROOT/benches/kick_loop.inc
+let const.through_down_settle = settle
+let const.through_down_seen = kicks_seen
+let const.through_down_wanted = kicks_wanted
+let after = time ge tsw
+let const.through_down_low = st_lp - vecmin(v(vref) + 10*(1 - after))
+
+if (st_fast gt 0) & (st_lp gt 0) & (up_seen eq up_wanted) & (down_seen eq down_wanted) & (through_seen eq through_wanted) & (through_down_seen eq through_down_wanted)
   let switch_fast_ns = up_settle*1e9
   let switch_lp_ns = down_settle*1e9
   let through_settle_ns = through_settle*1e9
@@ -143,8 +169,10 @@ if (st_fast gt 0) & (st_lp gt 0) & (up_seen eq up_wanted) & (down_seen eq down_w
   let down_low_mv = down_low*1e3
   let down_high_mv = down_high*1e3
   let through_low_mv = through_low*1e3
+  let through_down_settle_ns = through_down_settle*1e9
+  let through_down_low_mv = through_down_low*1e3
   let mode_shift_mv = (st_fast - st_lp)*1e3
-  print switch_fast_ns switch_lp_ns through_settle_ns up_low_mv up_high_mv down_low_mv down_high_mv through_low_mv mode_shift_mv
+  print switch_fast_ns switch_lp_ns through_settle_ns through_down_settle_ns up_low_mv up_high_mv down_low_mv down_high_mv through_low_mv through_down_low_mv mode_shift_mv
 else
   echo "no figures: a static point failed its state check or a kick was not seen"
 end

@@ -195,3 +195,160 @@ Second review
        both modes.
      - Row trim_window (the trim bench's window_mv, 10 samples at tt,
        ss_cold and ff_hot); tests Trim.
+
+Review of the first complete reference
+--------------------------------------
+
+The first complete reference met every locked row on schematics. It was then
+read as a designer reads it, with the kick waveform at tt taken point by
+point, and the cases below were simulated at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - Speed rises while 10 MHz kicks run (tt). vbn_sink carries 9.5 pF of
+       sink gates on a 0.5 to 4.5 uA diode and takes over 3 us, while
+       vbp_tail reaches its fast value in 15 ns. The tail exceeds both sinks,
+       stage 1 loses its folding current and vref falls by about 800 mV. The
+       reverse switch leaves MP7 short of headroom for over a microsecond.
+     - high
+     - One master sets vbn_sink (a full sink copy at 41 uA fast, 4.56 uA low
+       power) and every PMOS bias line is fed by a slave of it, so all of
+       stage 1 follows one gate voltage. The fast slices sit on a local
+       line, off vpp.
+     - Bench mode_switch, both directions, every corner: rows switch_fast
+       (kicks from 1 us after the rise, at most 60 ns against the fast
+       static vref) and switch_lp (kicks from 10 us after the fall, at most
+       600 ns). It also prints the dip and the settling with kicks running
+       through each edge. Tests ModeSwitch.
+   * - R16
+     - Supply rejection falls from 64 dB at 10 kHz to about 2 dB at 10 MHz. A
+       vdd step reaches v2 through node x, held to out by Cm2, while vbp_cg
+       was held to vdd.
+     - medium-high
+     - Each bias line is referred to the rail that its device's source sees.
+     - Bench psrr at 10 kHz, 1 MHz and 10 MHz in both modes, stretch row
+       psrr_fast_10m; bench supply_step, recorded.
+   * - R17
+     - The kick at tt rings at about 70 MHz with a 34 mV overshoot, a sign of
+       an inner loop damped at 0.2 to 0.35, while stab broke only the outer
+       loop and gave no gain margin.
+     - medium-high
+     - The inner loop is damped, and every loop is shown.
+     - Bench stab breaks the outer, TCFC and Miller loops by double
+       injection with the others closed, both modes; rows loop_pm and
+       loop_gm at every corner; tests LoopGain.
+   * - R18
+     - At ss_cold five benches reached their operating point only through
+       the transient fallback. The DAC drain nodes had no DC path at code 0,
+       and only trim checked the level shifters.
+     - medium
+     - Every node has a DC path, and every bench's state check compares the
+       shifter outputs with the pins.
+     - Test case with one level shifter held against its pin, refused by
+       every bench; the sign-off notes on transient fallbacks.
+   * - R19
+     - CI took 20 minutes, 110 of its 150 CPU minutes in trim (64 operating
+       points a sample).
+     - low
+     - A trim search from code 0 and each element, then the predicted code
+       and its neighbours; the full sweep stays as a recorded make target.
+     - CI time and the bench times printed by CI.
+   * - R20
+     - The notes said three of nine vbp_casc slices stay on in low-power
+       mode, the netlist kept two.
+     - low
+     - vbp_casc now carries a slave plus a fixed 1.0 uA, and the notes and
+       the schematic footnote say the same.
+     - Crossings run (``make crossings``), recorded under runs/.
+
+Review of the mode-switch plan
+------------------------------
+
+The bias change above alters the architecture, so the plan for it was given,
+with the specification alone, to a reviewer who worked the cases below by
+hand and with small decks of kit devices. The first version of the plan put
+every slice on vpp and fed both TCFC lines from one branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Switching 32 slices on vpp steps it by about 90 mV through their gate
+       charge. Every PTAT current, vset included, moves until the bandgap
+       loop pulls vpp back, and the first fast kick comes 1 us later.
+     - high
+     - Only one always-on slice stays on vpp. The eight fast slices hang on
+       a local line vpl (a 5 uA diode), whose step decays in nanoseconds.
+     - mode_switch (switch_fast) at every corner; bgstab with the new vpp
+       load at every corner.
+   * - C2
+     - With vbp_cg held to vss and MP12R stacked on the MP11R diode, vbp_tcfc
+       is dragged toward ground at high frequency, so MP11 becomes the supply
+       path (0.33 V/V of vsg at 1 MHz).
+     - medium
+     - The vbp_cg stack has its own copy of MP11 (MP11G) on its own slave,
+       and vbp_tcfc stays a diode to vdd.
+     - psrr at 10 kHz, 1 MHz and 10 MHz in both modes; stretch row psrr.
+   * - C3
+     - A fixed resistor in series with Cm2 damps the inner loop in fast mode
+       only. In low power the inner crossover falls to about 16 MHz and the
+       zero adds about 5 degrees.
+     - medium
+     - The inner loops are judged in both modes at every corner.
+     - Rows loop_pm and loop_gm, both modes.
+   * - C4
+     - More TCFC current raises the class-AB current eight times as much
+       through the 1:6 mirror. Doubling it would cost about 0.5 mA.
+     - medium
+     - The TCFC current is not raised without changing the mirror ratio.
+     - Row idd_fast.
+   * - C5
+     - The 1 us and 10 us gaps are not in the specification's rows, and the
+       bench had no kicks during the switch, where R15 failed.
+     - medium
+     - mode_switch also runs kicks through both edges and prints the dip and
+       the settling once the gap is over. The gaps go into the datasheet as
+       an interface condition.
+     - Bench mode_switch (through_settle_ns, through_down_settle_ns,
+       through_low_mv, through_down_low_mv).
+   * - C6
+     - A level shifter that settles against its pin at DC would not flip in
+       operation either.
+     - medium
+     - The shifter is driven differentially through its input inverter, and
+       the speed shifter flips in both directions in mode_switch at every
+       corner and at the crossings.
+     - mode_switch; the state check on the shifter outputs in every bench.
+   * - C7
+     - A 20 uA master leaves vbn_sink 1 to 2% short 1 us after the switch.
+     - low
+     - The master is a full sink copy at 41 uA; vbn_sink is within 1 mV
+       0.5 us after the edge at tt.
+     - mode_switch (switch_fast) at every corner.
+   * - C8
+     - The vbp_casc currents did not add up, and a 6.63u slave runs 3.6%
+       below its width ratio to the 10u sink fingers.
+     - low
+     - Master and slaves are whole MN3 fingers (10u/24u), cascoded like the
+       sinks; vbp_casc carries a slave plus 1.0 uA.
+     - stab and top_fast at every corner; crossings run.
+   * - C9
+     - A DAC pull-up gated from the 1.2 V pin bit would stay on when the bit
+       is high and lose that trim step.
+     - low
+     - The pull-ups are gated by the 3.3 V shifter outputs.
+     - Row trim_window; trim bench steps.
