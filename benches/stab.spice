@@ -1,18 +1,24 @@
-* stab: buffer loop gain from out to inn, 22 pF and 20 pF, both modes
+* stab: loop gains of the buffer's three loops, 22 pF and 20 pF, both modes
 .include $ROOT/spice/blaref.spice
 .include $ROOT/benches/adc_load.spice
 .include $ROOT/benches/pins.spice
 .param speed=1 trimcode=0 adc_on=1
 
 vvdd vdd 0 {vdd}
-xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref inn blaref_open
+xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref inn c1 v1 c2 x blaref_open
 xdecap vref 0 decap
 xadc vref 0 ck_ref ck_refb ck_gnd ck_gndb adc_load
 xhold ck_ref ck_refb ck_gnd ck_gndb 0 adc_hold on={adc_on}
 
-* double injection at the follower's feedback
+* double injection at the follower's feedback, at Cm1's plate (Miller loop)
+* and at Cm2's plate (TCFC loop); every loop stays closed while another is
+* measured
 vinj vref inn dc 0 ac 0
 iinj 0 inn dc 0 ac 0
+vinj_miller c1 v1 dc 0 ac 0
+iinj_miller 0 v1 dc 0 ac 0
+vinj_tcfc c2 x dc 0 ac 0
+iinj_tcfc 0 x dc 0 ac 0
 
 .control
 let fstart = 10m
@@ -34,6 +40,22 @@ let p2_lp_mhz = 0
 let pm20_fast_deg = 0
 let pm20_lp_deg = 0
 
+* every loop with 22 pF: the follower's gain margin, the inner loops'
+* margins, and the worst over loops and modes
+let loops_seen = 0
+let follower_gm_fast_db = 0
+let follower_gm_lp_db = 0
+let miller_pm_fast_deg = 0
+let miller_gm_fast_db = 0
+let miller_pm_lp_deg = 0
+let miller_gm_lp_db = 0
+let tcfc_pm_fast_deg = 0
+let tcfc_gm_fast_db = 0
+let tcfc_pm_lp_deg = 0
+let tcfc_gm_lp_db = 0
+let loop_pm_min_deg = 1000
+let loop_gm_min_db = 1000
+
 * fast mode with 22 pF, then 20 pF
 op
 let st_vref = v(vref)
@@ -51,7 +73,43 @@ if loop_ok
   let const.fc_fast_mhz = fc/1e6
   let const.p2_fast_mhz = p2/1e6
 end
+if loop_ok & margins_ok
+  let const.loops_seen = loops_seen + 1
+  let const.follower_gm_fast_db = gm
+  let const.loop_pm_min_deg = loop_pm_min_deg + (pm_worst - loop_pm_min_deg)*(pm_worst lt loop_pm_min_deg)
+  let const.loop_gm_min_db = loop_gm_min_db + (gm - loop_gm_min_db)*(gm lt loop_gm_min_db)
+end
 
+set tian_v = vinj_miller
+set tian_i = iinj_miller
+set tian_a = c1
+set tian_b = v1
+.include $ROOT/benches/tian.inc
+if margins_ok
+  let const.loops_seen = loops_seen + 1
+  let const.miller_pm_fast_deg = pm_worst
+  let const.miller_gm_fast_db = gm
+  let const.loop_pm_min_deg = loop_pm_min_deg + (pm_worst - loop_pm_min_deg)*(pm_worst lt loop_pm_min_deg)
+  let const.loop_gm_min_db = loop_gm_min_db + (gm - loop_gm_min_db)*(gm lt loop_gm_min_db)
+end
+
+set tian_v = vinj_tcfc
+set tian_i = iinj_tcfc
+set tian_a = c2
+set tian_b = x
+.include $ROOT/benches/tian.inc
+if margins_ok
+  let const.loops_seen = loops_seen + 1
+  let const.tcfc_pm_fast_deg = pm_worst
+  let const.tcfc_gm_fast_db = gm
+  let const.loop_pm_min_deg = loop_pm_min_deg + (pm_worst - loop_pm_min_deg)*(pm_worst lt loop_pm_min_deg)
+  let const.loop_gm_min_db = loop_gm_min_db + (gm - loop_gm_min_db)*(gm lt loop_gm_min_db)
+end
+
+set tian_v = vinj
+set tian_i = iinj
+set tian_a = vref
+set tian_b = inn
 alterparam adc_on=0
 reset
 op
@@ -86,6 +144,38 @@ if state_now & loop_ok
   let const.fc_lp_mhz = fc/1e6
   let const.p2_lp_mhz = p2/1e6
 end
+if state_now & loop_ok & margins_ok
+  let const.loops_seen = loops_seen + 1
+  let const.follower_gm_lp_db = gm
+  let const.loop_pm_min_deg = loop_pm_min_deg + (pm_worst - loop_pm_min_deg)*(pm_worst lt loop_pm_min_deg)
+  let const.loop_gm_min_db = loop_gm_min_db + (gm - loop_gm_min_db)*(gm lt loop_gm_min_db)
+end
+
+set tian_v = vinj_miller
+set tian_i = iinj_miller
+set tian_a = c1
+set tian_b = v1
+.include $ROOT/benches/tian.inc
+if state_now & margins_ok
+  let const.loops_seen = loops_seen + 1
+  let const.miller_pm_lp_deg = pm_worst
+  let const.miller_gm_lp_db = gm
+  let const.loop_pm_min_deg = loop_pm_min_deg + (pm_worst - loop_pm_min_deg)*(pm_worst lt loop_pm_min_deg)
+  let const.loop_gm_min_db = loop_gm_min_db + (gm - loop_gm_min_db)*(gm lt loop_gm_min_db)
+end
+
+set tian_v = vinj_tcfc
+set tian_i = iinj_tcfc
+set tian_a = c2
+set tian_b = x
+.include $ROOT/benches/tian.inc
+if state_now & margins_ok
+  let const.loops_seen = loops_seen + 1
+  let const.tcfc_pm_lp_deg = pm_worst
+  let const.tcfc_gm_lp_db = gm
+  let const.loop_pm_min_deg = loop_pm_min_deg + (pm_worst - loop_pm_min_deg)*(pm_worst lt loop_pm_min_deg)
+  let const.loop_gm_min_db = loop_gm_min_db + (gm - loop_gm_min_db)*(gm lt loop_gm_min_db)
+end
 
 end
 
@@ -93,6 +183,12 @@ if good eq 4
   print pm_fast_deg pm_lp_deg fc_fast_mhz fc_lp_mhz p2_fast_mhz p2_lp_mhz pm20_fast_deg pm20_lp_deg
 else
   echo "no figures: the state or a loop check failed"
+end
+if loops_seen eq 6
+  print follower_gm_fast_db follower_gm_lp_db miller_pm_fast_deg miller_gm_fast_db miller_pm_lp_deg miller_gm_lp_db
+  print tcfc_pm_fast_deg tcfc_gm_fast_db tcfc_pm_lp_deg tcfc_gm_lp_db loop_pm_min_deg loop_gm_min_db
+else
+  echo "no loop margins: the state or the margin check of a loop failed"
 end
 .endc
 .end

@@ -6,7 +6,10 @@
 * both sides. It is written out below with no division by v(b) or ib, which
 * can be exactly zero at low frequency. Leaves loop_ok, fc (Hz, the last fall
 * of |T| through 1), pm (deg) and p2 (Hz, where the phase of T has fallen by
-* 135 deg, or fstop if it never does).
+* 135 deg, or fstop if it never does). For a loop of any shape, including an
+* inner loop whose |T| rises and falls again, it also leaves margins_ok,
+* pm_worst (deg, the least over every crossing of |T| through 1) and gm (dB,
+* the least distance of |T| from 1 wherever T crosses the negative real axis).
 alter $tian_v acmag = 1
 alter $tian_i acmag = 0
 ac dec 40 $&fstart $&fstop
@@ -42,4 +45,44 @@ let below = tph lt -135
 let p2 = vecmin(f + 1e30*(1 - below))
 if p2 gt fstop
   let p2 = fstop
+end
+
+* margins at every crossing, for loops of any shape. The phase margin at a
+* crossing is the angle between T and -1, which needs no unwrapping. At a
+* crossing of the negative real axis with |T| above 1 the loop has a margin
+* against a fall of its gain, so the distance from 1 counts either way.
+let tian_lead = 180/pi*abs(ph(-tian_t))
+let tian_re = real(tian_t)
+let tian_im = imag(tian_t)
+let tian_n = length(f)
+let tian_units = 0
+let tian_flips = 0
+let pm_worst = 1000
+let gm = 1000
+let tian_k = 0
+while tian_k lt tian_n - 1
+  if (tdb[tian_k] ge 0) ne (tdb[tian_k + 1] ge 0)
+    let tian_s = tdb[tian_k]/(tdb[tian_k] - tdb[tian_k + 1])
+    let tian_pm = tian_lead[tian_k] + tian_s*(tian_lead[tian_k + 1] - tian_lead[tian_k])
+    let tian_units = tian_units + 1
+    if tian_pm lt pm_worst
+      let pm_worst = tian_pm
+    end
+  end
+  if ((tian_im[tian_k] ge 0) ne (tian_im[tian_k + 1] ge 0)) & (tian_re[tian_k] lt 0) & (tian_re[tian_k + 1] lt 0)
+    let tian_s = tian_im[tian_k]/(tian_im[tian_k] - tian_im[tian_k + 1])
+    let tian_gm = abs(tdb[tian_k] + tian_s*(tdb[tian_k + 1] - tdb[tian_k]))
+    let tian_flips = tian_flips + 1
+    if tian_gm lt gm
+      let gm = tian_gm
+    end
+  end
+  let tian_k = tian_k + 1
+end
+
+* A margin is only found between the sweep's ends, so T must have fallen
+* below 1 by fstop, and the loop must have crossed both 1 and the axis.
+let margins_ok = 0
+if (tian_units ge 1) & (tian_flips ge 1) & (tdb[tian_n - 1] lt 0) & (vecmax(abs(tdb)) lt 1000)
+  let margins_ok = 1
 end

@@ -167,7 +167,8 @@ class StateCheck(unittest.TestCase):
 
     FIGURES = {
         "top_fast": ["settle_ns", "idd_ma"], "top_lp": ["settle_ns", "idd_ma"],
-        "stab": ["pm_fast_deg", "pm_lp_deg"], "bgstab": ["pm_deg"], "vref": ["vref_v"],
+        "stab": ["pm_fast_deg", "pm_lp_deg", "loop_pm_min_deg", "loop_gm_min_db"],
+        "bgstab": ["pm_deg"], "vref": ["vref_v"],
         "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
         "psrr": ["psrr_10k_db"], "startup": ["t_ready_us", "vce_max_v"],
     }

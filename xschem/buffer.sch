@@ -32,6 +32,10 @@ C {devices/ipin.sym} 100 330 0 0 {name=p8 lab=vbn_casc}
 C {devices/ipin.sym} 100 360 0 0 {name=p9 lab=vbp_casc}
 C {devices/ipin.sym} 100 390 0 0 {name=p10 lab=vbp_tcfc}
 C {devices/ipin.sym} 100 420 0 0 {name=p11 lab=vbp_cg}
+C {devices/iopin.sym} 100 450 0 0 {name=p12 lab=v1}
+C {devices/iopin.sym} 100 480 0 0 {name=p13 lab=c1}
+C {devices/iopin.sym} 100 510 0 0 {name=p14 lab=x}
+C {devices/iopin.sym} 100 540 0 0 {name=p15 lab=c2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 220 0 0 {name=MP0
 l=2u
 w=40u
@@ -266,7 +270,7 @@ w=21.6u
 l=21.6u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 970 0 0 {name=l65 lab=x}
+C {devices/lab_pin.sym} 1840 970 0 0 {name=l65 lab=c2}
 C {devices/lab_pin.sym} 1840 1030 0 0 {name=l66 lab=out}
 T {Cm2 0.70 pF: gmt/Cm2 155 MHz} 1990 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1840 1360 0 0 {name=MPO[47:0]
@@ -304,7 +308,7 @@ w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1630 0 0 {name=l75 lab=v1}
+C {devices/lab_pin.sym} 1840 1630 0 0 {name=l75 lab=c1}
 C {devices/lab_pin.sym} 1840 1690 0 0 {name=l76 lab=out}
 T {Cm1 2.0 pF, four times C1 on v1} 1990 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2500 200 0 0 {name=CW_inp

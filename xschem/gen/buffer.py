@@ -10,6 +10,10 @@ sheet.ipin("inp", "inn")
 sheet.opin("out")
 sheet.ipin(*BIAS_NETS)
 
+# Cm1 and Cm2 reach v1 and x through the top level (c1 to v1, c2 to x), so
+# that the loop-gain bench can break the Miller and TCFC loops there.
+sheet.iopin("v1", "c1", "x", "c2")
+
 # groups, column by column
 stage1 = sheet.group("Input stage: folded cascode, PMOS pair")
 sheet.column()
@@ -48,13 +52,13 @@ stage2.nmos("MN13", "v2", "a", "vss", "vss", "5u", "0.5u", count=6)
 stage2.pmos("MP11", "x", "vbp_tcfc", "vdd", "vdd", "60u", "1u", ng=6, note="I13 = 57 uA")
 stage2.pmos("MP12", "v2", "vbp_cg", "x", "vdd", "100u", "0.5u", ng=10,
             note="gmt 0.68 mS, common-gate buffer\nfor the Cm2 current")
-stage2.cmim("CM2", "x", "out", "21.6u", "21.6u", note="Cm2 0.70 pF: gmt/Cm2 155 MHz")
+stage2.cmim("CM2", "c2", "out", "21.6u", "21.6u", note="Cm2 0.70 pF: gmt/Cm2 155 MHz")
 
 output.pmos("MPO", "out", "v1", "vdd", "vdd", "6u", "0.5u", ng=2, count=48,
             note="48 units of MP9: I_out = 8 I13\n= 435 uA, 0.41 pF of gate on v1")
 output.nmos("MNO", "out", "v2", "vss", "vss", "80u", "0.5u", ng=8,
             note="Vdsat 0.2 V keeps v2 near 0.15 pF")
-output.cmim("CM1", "v1", "out", "36.5u", "36.5u", note="Cm1 2.0 pF, four times C1 on v1")
+output.cmim("CM1", "c1", "out", "36.5u", "36.5u", note="Cm1 2.0 pF, four times C1 on v1")
 
 wire_loads = {"inp": "20f", "inn": "20f", "out": "50f", "v1": "40f", "v2": "20f",
               "x": "10f", "m": "20f", "a": "10f"}
