@@ -12,7 +12,7 @@ CELLS := bandgap scaling biasgen buffer lvlshift decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main netlist schematics test unit signoff clean
+.PHONY: all main netlist schematics test unit signoff trim-sweep clean
 
 all: main
 
@@ -45,6 +45,18 @@ signoff: netlist
 	  signoff run $$config || exit 1; \
 	  $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
+
+# The trim bench in CI searches from the DAC's elements. This runs the full
+# 32-code sweep with the rows' mismatch samples and records it under runs/.
+TRIM_CORNER ?= tt
+trim-sweep: netlist
+	@folder=runs/$$(date +%Y-%m-%d)_trim_sweep_$(TRIM_CORNER); mkdir -p $$folder; \
+	command="signoff sim signoff/blaref.toml trim --corner $(TRIM_CORNER) --at trim_sweep=1 -j 2 --out build/trim_sweep"; \
+	echo "$$command" >$$folder/command.txt; \
+	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \
+	cp build/trim_sweep/spec/table.md build/trim_sweep/spec/values.csv $$folder/; \
+	grep -H ' = ' build/trim_sweep/spec/trim/*/run.log | sed 's|^build/trim_sweep/spec/trim/||' >$$folder/figures.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

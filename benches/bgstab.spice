@@ -33,6 +33,8 @@ let state_now = 0
 * a reference that is not running is not swept at all
 let first_ok = 0
 op
+set st_core = xref.xcore
+let st_window = 1
 let st_vref = v(vref)
 let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
@@ -49,6 +51,8 @@ foreach speed 1 0
     alterparam trimcode = $code
     reset
     op
+    set st_core = xref.xcore
+    let st_window = 1
     let st_vref = v(vref) - 2.5m*signed
     let st_vbg = v(xref.xcore.vbg)
     let st_ve = v(xref.xcore.xbg.ve)

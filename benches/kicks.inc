@@ -69,6 +69,8 @@ while k le nkick
   let k = k + 1
 end
 
+set st_core = xref.xcore
+let st_window = time ge tq0
 .include $ROOT/benches/state.inc
 let still = 0
 if abs(drift_b - drift_a) le 100u

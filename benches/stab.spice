@@ -36,6 +36,8 @@ let pm20_lp_deg = 0
 
 * fast mode with 22 pF, then 20 pF
 op
+set st_core = xref
+let st_window = 1
 let st_vref = v(vref)
 let st_vbg = v(xref.vbg)
 let st_ve = v(xref.xbg.ve)
@@ -74,6 +76,8 @@ end
 alterparam adc_on=1
 reset
 op
+set st_core = xref
+let st_window = 1
 let st_vref = v(vref)
 let st_vbg = v(xref.vbg)
 let st_ve = v(xref.xbg.ve)

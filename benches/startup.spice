@@ -18,6 +18,7 @@ op
 let const.tramp = v(ramp_length)
 let const.tstop = tramp + 250u
 save v(vref) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) v(xref.xcore.xbg.ca) v(xref.xcore.xbg.cb) v(xref.xcore.xbg.eb)
+save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
 tran 10n $&tstop 0 50n
 
 * final value from the last 20 us, then the last time outside 1 mV of it
@@ -33,6 +34,8 @@ let tlast = vecmax(outside*time)
 * every npn13G2 of the bandgap sits on one of two collector-emitter pairs
 let vce_a = vecmax(v(xref.xcore.xbg.ca) - v(xref.xcore.xbg.ve))
 let vce_b = vecmax(v(xref.xcore.xbg.cb) - v(xref.xcore.xbg.eb))
+set st_core = xref.xcore
+let st_window = time ge tramp
 .include $ROOT/benches/state.inc
 if vref_span gt 0.5m
   echo "state check failed: vref still moves by $&vref_span V at the end"

@@ -11,6 +11,8 @@ xhold ck_ref ck_refb ck_gnd ck_gndb 0 adc_hold on=1
 
 .control
 op
+set st_core = xref.xcore
+let st_window = 1
 let st_vref = v(vref)
 let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)

@@ -65,7 +65,9 @@ mismatch down before it reaches vset. The trim DAC is two's complement at
 2.5 mV per LSB (0.1 uA, I_Z/100): bits 0 to 3 steer PMOS units into vset,
 and the sign bit sinks 16 units out of it through a degenerated NMOS
 mirror sized for the -1 to 0 step. At code 00000 no DAC current flows at
-all, and idle clamps hold the DAC's internal gates at the rails. Four
+all, and idle clamps hold the DAC's internal gates at the rails. A small
+PMOS (MHOLD) ties the drain of every element that is switched off to vdd,
+so no node of the DAC is left between two off devices. Four
 5.0 pF cap_cmim plates on vset hold it against the kickback of the
 buffer's input pair.
 
@@ -105,12 +107,16 @@ Benches
 
 Every bench first checks that the reference is running: vref within 0.98
 to 1.02 V, vbg within 1.0 to 1.2 V and ve within 50 to 150% of its nominal.
-Only then does it print its figures. The kick benches also require that
-every kick they measure happened: the sampling plate went from ground to
-vref and vref dipped. The state check, the kick analysis and
-the loop-gain computation are shared includes (benches/state.inc,
-kicks.inc, tian.inc), and tests/test_benches.py holds their known answers
-on an ideal stand-in reference.
+It also checks every level shifter against its pin. An output (fast, t[k])
+must be above vdd/2 exactly while its pin is above dvdd/2, and its
+complement (fastb, tb[k]) must be the opposite, at the operating point or
+over the whole window that a transient bench measures. Only then does the
+bench print its figures. The kick benches also require that every kick
+they measure happened: the sampling plate went from ground to vref and vref
+dipped. The state check, the kick analysis and the loop-gain computation
+are shared includes (benches/state.inc with shifters.inc, kicks.inc,
+tian.inc), and tests/test_benches.py holds their known answers on an ideal
+stand-in reference.
 
 .. list-table::
    :header-rows: 1
@@ -132,9 +138,13 @@ on an ideal stand-in reference.
    * - vref, tc
      - untrimmed vref, and its box tempco over -40 to 85 C
    * - trim
-     - all 32 codes in both modes, each its own operating point; the best
-       single code's error (worse mode), the steps, the mode shift and
-       their sum
+     - the best single code for both modes, each code its own operating
+       point: code 0 and the five single bits in both modes predict every
+       code, then the predicted code and the neighbours of the best code
+       so far are simulated until the best has both neighbours; the best
+       code's error (worse mode), the steps (from the elements), the mode
+       shift and their sum. ``make trim-sweep`` runs all 32 codes instead
+       and records the result under runs/
    * - noise, psrr
      - .noise at vref over 10 Hz to 20 kHz (an estimate, since ngspice has
        no periodic noise analysis), and the supply rejection at 10 kHz

@@ -78,6 +78,16 @@ Series clamps stalled the operating point
   or more bits set, leaving vset at its DAC-off value. A ratioed NOR (a weak
   PMOS and parallel NMOS) replaced the stacks.
 
+Floating DAC drains at code 0
+  At code 00000 every element's unit and its switch are both off, so the
+  drains dp[0] to dp[4] were held only by leakage. At ss_cold the operating
+  point of the whole reference failed Newton, gmin and source stepping, and
+  ngspice fell back to its transient operating point, which left the drains
+  between 1.5 and 2.9 V. MHOLD, a 1u x 1u PMOS from each drain to vdd gated
+  by t[k], now holds an idle element's drain at vdd and is off while the
+  element is on. The psrr operating point at ss_cold then converged by gmin
+  stepping, in a third of the time.
+
 Sign element dominated the -1 to 0 step
   Without degeneration the 16-LSB sink set the -1 to 0 step with about
   0.08 mV of sigma. 0.3 V of rppd degeneration brought it to about 0.05 mV.

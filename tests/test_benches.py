@@ -106,6 +106,26 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(fig["step_max_mv"], 2.5, delta=0.01)
         self.assertAlmostEqual(fig["step_min_mv"], 2.2, delta=0.01)
 
+    def test_sweep_gives_the_same_figures(self):
+        search = bench("trim", "search", fake_vset=0.9918, fake_shift="-0.6m", fake_e16_fast="0.3m")[1]
+        sweep = bench("trim", "sweep", fake_vset=0.9918, fake_shift="-0.6m", fake_e16_fast="0.3m",
+                      trim_sweep=1)[1]
+        self.assertEqual(sweep["points"], 64)
+        self.assertLessEqual(search["points"], 18)
+        for figure in ["err_mv", "code_best", "step_max_mv", "step_min_mv", "step_m1_0_mv",
+                       "shift_mv", "window_mv"]:
+            self.assertAlmostEqual(search[figure], sweep[figure], delta=1e-3, msg=figure)
+
+    def test_search_walks_past_a_wrong_prediction(self):
+        # 0.03 steps per positive code squared: code 2 gives +0.90 mV and code
+        # 1 -1.82 mV, while the elements predict code -1
+        _, fig = bench("trim", "bowed", fake_vset=0.9956, fake_bow=0.03)
+        self.assertEqual(fig["code_predicted"], -1)
+        self.assertEqual(fig["code_best"], 2)
+        self.assertAlmostEqual(fig["err_mv"], 0.9, delta=0.01)
+        _, sweep = bench("trim", "bowed_sweep", fake_vset=0.9956, fake_bow=0.03, trim_sweep=1)
+        self.assertEqual(sweep["code_best"], 2)
+
 
 class LoopGain(unittest.TestCase):
 
@@ -197,6 +217,34 @@ class StateCheck(unittest.TestCase):
                                                   "benches/adc_load.spice": str(case.relative_to(ROOT))})
                 self.assertNotIn("settle_ns", found)
                 self.assertIn("state check failed: kick", output)
+
+    def test_shifter_against_its_pin(self):
+        # t[0] and tb[0] swapped: vref moves by one step and stays in its window
+        text = (ROOT / FAKE).read_text()
+        swapped = text.replace("xls_trim0 vdd dvdd vss trim[0] t[0] tb[0]", "xls_trim0 vdd dvdd vss trim[0] tb[0] t[0]")
+        self.assertNotEqual(swapped, text)
+        case = OUT / "fake_swapped_shifter.spice"
+        OUT.mkdir(parents=True, exist_ok=True)
+        case.write_text(swapped)
+        for name, figures in self.FIGURES.items():
+            with self.subTest(bench=name):
+                output, fig = bench(name, "swapped", swap=str(case.relative_to(ROOT)))
+                for figure in figures:
+                    self.assertNotIn(figure, fig)
+                self.assertIn("do not follow trim[0]", output)
+
+    def test_missing_shifter_output(self):
+        text = (ROOT / FAKE).read_text()
+        renamed = text.replace("speed fast fastb", "speed quick fastb").replace("v(fast)", "v(quick)")
+        self.assertNotEqual(renamed, text)
+        case = OUT / "fake_no_fast_net.spice"
+        OUT.mkdir(parents=True, exist_ok=True)
+        case.write_text(renamed)
+        for name in ["top_fast", "vref", "stab", "trim", "startup"]:
+            with self.subTest(bench=name):
+                _, fig = bench(name, "no_fast", swap=str(case.relative_to(ROOT)))
+                for figure in self.FIGURES[name]:
+                    self.assertNotIn(figure, fig)
 
     def test_missing_core_net(self):
         text = (ROOT / FAKE).read_text()

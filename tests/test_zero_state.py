@@ -1,4 +1,4 @@
-"""Every bench must refuse the real reference held in its zero state."""
+"""Every bench must refuse the real reference held in a wrong state."""
 
 import concurrent.futures
 import os
@@ -17,28 +17,41 @@ BENCHES = {
 WORKERS = int(os.environ.get("TEST_WORKERS", "4"))
 
 
-def stalled(name):
+def held(case_name, name):
     # stab wires blaref_open as xref, one level less deep than the others
-    case = [line for line in (ROOT / "tests/cases/zero_state.spice").read_text().splitlines()
+    case = [line for line in (ROOT / f"tests/cases/{case_name}.spice").read_text().splitlines()
             if line.strip() and not line.startswith("*")]
     if name == "stab":
         case = [line.replace("xref.xcore.", "xref.") for line in case]
-    output, found = deckrun.run(ROOT / f"benches/{name}.spice", OUT / f"{name}_zero",
+    output, found = deckrun.run(ROOT / f"benches/{name}.spice", OUT / f"{name}_{case_name}",
                                 extra=case, params={"tramp": "1u"} if name == "startup" else None)
     return output, found
 
 
+def every_bench(case_name):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return dict(zip(BENCHES, pool.map(lambda name: held(case_name, name), BENCHES)))
+
+
 class ZeroState(unittest.TestCase):
 
-    def test_every_bench_refuses(self):
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            runs = dict(zip(BENCHES, pool.map(stalled, BENCHES)))
+    def check_refused(self, runs):
         for name, figures in BENCHES.items():
             with self.subTest(bench=name):
                 output, found = runs[name]
                 self.assertIn("state check failed", output, f"{name} printed no refusal")
                 for figure in figures:
                     self.assertNotIn(figure, found, f"{name} printed {figure}")
+
+    def test_every_bench_refuses(self):
+        self.check_refused(every_bench("zero_state"))
+
+    def test_shifter_against_its_pin(self):
+        runs = every_bench("shifter_stuck")
+        self.check_refused(runs)
+        for name in BENCHES:
+            with self.subTest(bench=name):
+                self.assertIn("do not follow trim[0]", runs[name][0])
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ would leave floating nodes between off devices, which stall the operating point.
 MIDP draws at most 0.25 uA, and only while a bit is set.} 2600 740 0 0 0.2 0.2 {}
 T {PMOS line, 10 units} 2600 870 0 0 0.3 0.3 {}
 T {trim elements} 3500 100 0 0 0.3 0.3 {}
-T {sign element, -16 LSB} 3500 1160 0 0 0.3 0.3 {}
+T {sign element, -16 LSB} 3500 1320 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 100 120 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 100 150 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 100 180 0 0 {name=p3 lab=vpz}
@@ -390,50 +390,65 @@ C {devices/lab_pin.sym} 3580 1020 0 0 {name=l96 lab=t[3:0]}
 N 3620 1050 3620 1080 {lab=vset}
 C {devices/lab_pin.sym} 3620 1080 0 1 {name=l97 lab=vset}
 C {devices/lab_pin.sym} 3620 1020 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4160 1020 0 0 {name=MSW4
+C {sg13g2_pr/sg13_hv_nmos.sym} 4230 1020 0 0 {name=MSW4
 l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 4180 990 4180 960 {lab=dp[4]}
-C {devices/lab_pin.sym} 4180 960 0 1 {name=l99 lab=dp[4]}
-C {devices/lab_pin.sym} 4140 1020 0 0 {name=l100 lab=t[4]}
-N 4180 1050 4180 1080 {lab=vns}
-C {devices/lab_pin.sym} 4180 1080 0 1 {name=l101 lab=vns}
-C {devices/lab_pin.sym} 4180 1020 0 1 {name=l102 lab=vss}
+N 4250 990 4250 960 {lab=dp[4]}
+C {devices/lab_pin.sym} 4250 960 0 1 {name=l99 lab=dp[4]}
+C {devices/lab_pin.sym} 4210 1020 0 0 {name=l100 lab=t[4]}
+N 4250 1050 4250 1080 {lab=vns}
+C {devices/lab_pin.sym} 4250 1080 0 1 {name=l101 lab=vns}
+C {devices/lab_pin.sym} 4250 1020 0 1 {name=l102 lab=vss}
 T {switches open an element, so code 00000 draws no DAC current
-switches and logic are 1u x 0.5u, their drop stays below 1 mV} 4310 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1280 0 0 {name=MSD
+switches and logic are 1u x 0.5u, their drop stays below 1 mV} 4380 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1180 0 0 {name=MHOLD[4:0]
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 3620 1210 3620 1240 {lab=dp[4:0]}
+C {devices/lab_pin.sym} 3620 1240 0 1 {name=l103 lab=dp[4:0]}
+C {devices/lab_pin.sym} 3580 1180 0 0 {name=l104 lab=t[4:0]}
+N 3620 1150 3620 1120 {lab=vdd}
+C {devices/lab_pin.sym} 3620 1120 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 3620 1180 0 1 {name=l106 lab=vdd}
+T {MHOLD ties the drain of an element that is switched off to vdd,
+so no drain floats between two off devices at code 00000} 3750 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1440 0 0 {name=MSD
 l=100u
 w=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 3620 1250 3620 1220 {lab=vns}
-C {devices/lab_pin.sym} 3620 1220 0 1 {name=l103 lab=vns}
-C {devices/lab_pin.sym} 3580 1280 0 0 {name=l104 lab=vns}
-N 3620 1310 3620 1340 {lab=ssd}
-C {devices/lab_pin.sym} 3620 1340 0 1 {name=l105 lab=ssd}
-C {devices/lab_pin.sym} 3620 1280 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4520 1280 0 0 {name=MSS
+N 3620 1410 3620 1380 {lab=vns}
+C {devices/lab_pin.sym} 3620 1380 0 1 {name=l107 lab=vns}
+C {devices/lab_pin.sym} 3580 1440 0 0 {name=l108 lab=vns}
+N 3620 1470 3620 1500 {lab=ssd}
+C {devices/lab_pin.sym} 3620 1500 0 1 {name=l109 lab=ssd}
+C {devices/lab_pin.sym} 3620 1440 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4520 1440 0 0 {name=MSS
 l=100u
 w=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 4540 1250 4540 1220 {lab=vset}
-C {devices/lab_pin.sym} 4540 1220 0 1 {name=l107 lab=vset}
-C {devices/lab_pin.sym} 4500 1280 0 0 {name=l108 lab=vns}
-N 4540 1310 4540 1340 {lab=sss}
-C {devices/lab_pin.sym} 4540 1340 0 1 {name=l109 lab=sss}
-C {devices/lab_pin.sym} 4540 1280 0 1 {name=l110 lab=vss}
+N 4540 1410 4540 1380 {lab=vset}
+C {devices/lab_pin.sym} 4540 1380 0 1 {name=l111 lab=vset}
+C {devices/lab_pin.sym} 4500 1440 0 0 {name=l112 lab=vns}
+N 4540 1470 4540 1500 {lab=sss}
+C {devices/lab_pin.sym} 4540 1500 0 1 {name=l113 lab=sss}
+C {devices/lab_pin.sym} 4540 1440 0 1 {name=l114 lab=vss}
 T {1:1 sink of MP16, sized for the -1 to 0 step where all bits toggle
-1000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two} 4670 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 1420 0 0 {name=RSD
+1000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two} 4670 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 1580 0 0 {name=RSD
 w=1u
 l=720u
 model=rppd
@@ -441,9 +456,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 3600 1390 0 0 {name=l111 lab=ssd}
-C {devices/lab_pin.sym} 3600 1450 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/rppd.sym} 3600 1540 0 0 {name=RSS
+C {devices/lab_pin.sym} 3600 1550 0 0 {name=l115 lab=ssd}
+C {devices/lab_pin.sym} 3600 1610 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/rppd.sym} 3600 1700 0 0 {name=RSS
 w=1u
 l=720u
 model=rppd
@@ -451,26 +466,26 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 3600 1510 0 0 {name=l113 lab=sss}
-C {devices/lab_pin.sym} 3600 1570 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1680 0 0 {name=MSOFF
+C {devices/lab_pin.sym} 3600 1670 0 0 {name=l117 lab=sss}
+C {devices/lab_pin.sym} 3600 1730 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1840 0 0 {name=MSOFF
 l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 3620 1650 3620 1620 {lab=vns}
-C {devices/lab_pin.sym} 3620 1620 0 1 {name=l115 lab=vns}
-C {devices/lab_pin.sym} 3580 1680 0 0 {name=l116 lab=tb[4]}
-N 3620 1710 3620 1740 {lab=vss}
-C {devices/lab_pin.sym} 3620 1740 0 1 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 3620 1680 0 1 {name=l118 lab=vss}
-T {MSOFF holds the sink off for positive codes} 3750 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 1820 0 0 {name=CW5
+N 3620 1810 3620 1780 {lab=vns}
+C {devices/lab_pin.sym} 3620 1780 0 1 {name=l119 lab=vns}
+C {devices/lab_pin.sym} 3580 1840 0 0 {name=l120 lab=tb[4]}
+N 3620 1870 3620 1900 {lab=vss}
+C {devices/lab_pin.sym} 3620 1900 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 3620 1840 0 1 {name=l122 lab=vss}
+T {MSOFF holds the sink off for positive codes} 3750 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3600 1980 0 0 {name=CW5
 model=cparasitic
 C=10f
 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 1790 0 0 {name=l119 lab=vns}
-C {devices/lab_pin.sym} 3600 1850 0 0 {name=l120 lab=vss}
-T {estimated wire load} 3750 1790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3600 1950 0 0 {name=l123 lab=vns}
+C {devices/lab_pin.sym} 3600 2010 0 0 {name=l124 lab=vss}
+T {estimated wire load} 3750 1950 0 0 0.2 0.2 {}

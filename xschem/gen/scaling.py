@@ -90,6 +90,9 @@ elements.nmos("MSW", "dp[3:0]", "t[3:0]", "vset", "vss", "1u", "0.5u", count=4)
 elements.nmos("MSW4", "dp[4]", "t[4]", "vns", "vss", "1u", "0.5u", beside=True,
               note="switches open an element, so code 00000 draws no DAC current\n"
                    "switches and logic are 1u x 0.5u, their drop stays below 1 mV")
+elements.pmos("MHOLD", "dp[4:0]", "t[4:0]", "vdd", "vdd", "1u", "1u", count=5,
+              note="MHOLD ties the drain of an element that is switched off to vdd,\n"
+                   "so no drain floats between two off devices at code 00000")
 
 sign.nmos("MSD", "vns", "vns", "ssd", "vss", "10u", "100u")
 sign.nmos("MSS", "vset", "vns", "sss", "vss", "10u", "100u", beside=True,

@@ -70,6 +70,7 @@ fallback, which signoff notes; their state checks passed.
 |---|---|
 | `make` | the main job: the whole reference at typical, fast mode with 10 MHz kicks (settling and supply current), then its untrimmed vref |
 | `make test` | builds the netlists from the schematics, runs the project's own tests, then `signoff run` on every configuration in signoff/ |
+| `make trim-sweep` | the trim bench over all 32 codes in both modes, with the rows' mismatch samples at tt (`TRIM_CORNER=...` for another corner), recorded in a dated folder under runs/ |
 
 The sign-off tool `signoff` is needed: it is installed on the project's
 machines (`signoff help` describes it), and this project does not contain or
