@@ -12,7 +12,7 @@ CELLS := bandgap scaling biasgen buffer lvlshift decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main netlist schematics test unit signoff crossings clean
+.PHONY: all main netlist schematics test unit signoff crossings trim-sweep clean
 
 all: main
 
@@ -51,11 +51,24 @@ signoff: netlist
 CROSSING_BENCHES := vref stab top_fast top_lp startup lvlshift mode_switch
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
 crossings: netlist
-	record=runs/$$(date +%F)_crossings; mkdir -p $$record; \
+	@record=runs/$$(date +%F)_crossings; mkdir -p $$record; \
 	command="signoff sim signoff/crossings/blaref.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings"; \
-	echo "$$command" >$$record/command.txt; \
-	$$command 2>&1 | tee $$record/output.txt; \
-	cp build/crossings/spec/table.md build/crossings/spec/values.csv $$record/
+	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	$$command 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
+	cp build/crossings/spec/table.md build/crossings/spec/values.csv $$record/; \
+	exit $$status
+
+# The trim bench in CI searches from the DAC's elements. This runs the full
+# 32-code sweep with the rows' mismatch samples and records it under runs/.
+TRIM_CORNER ?= tt
+trim-sweep: netlist
+	@folder=runs/$$(date +%Y-%m-%d)_trim_sweep_$(TRIM_CORNER); mkdir -p $$folder; \
+	command="signoff sim signoff/blaref.toml trim --corner $(TRIM_CORNER) --at trim_sweep=1 -j 2 --out build/trim_sweep"; \
+	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$folder/command.txt; \
+	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \
+	cp build/trim_sweep/spec/table.md build/trim_sweep/spec/values.csv $$folder/; \
+	grep -H ' = ' build/trim_sweep/spec/trim/*/run.log | sed 's|^build/trim_sweep/spec/trim/||' >$$folder/figures.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -30,6 +30,8 @@ meas tran off_b find v(vref) at=$&toff_b
 
 .include $ROOT/benches/kick_loop.inc
 
+set st_core = xref.xcore
+let st_window = time ge tq0
 .include $ROOT/benches/state.inc
 let still = 0
 if abs(drift_b - drift_a) le 100u

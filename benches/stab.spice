@@ -58,6 +58,8 @@ let loop_gm_min_db = 1000
 
 * fast mode with 22 pF, then 20 pF
 op
+set st_core = xref
+let st_window = 1
 let st_vref = v(vref)
 let st_vbg = v(xref.vbg)
 let st_ve = v(xref.xbg.ve)
@@ -132,6 +134,8 @@ end
 alterparam adc_on=1
 reset
 op
+set st_core = xref
+let st_window = 1
 let st_vref = v(vref)
 let st_vbg = v(xref.vbg)
 let st_ve = v(xref.xbg.ve)
