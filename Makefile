@@ -48,11 +48,12 @@ signoff: netlist
 
 # each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; the output is recorded, misses included
-CROSSING_BENCHES := vref stab top_fast top_lp startup lvlshift mode_switch
+CROSSING_BENCHES := vref stab top_fast top_lp startup lvlshift mode_switch psrr supply_step
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
+JOBS ?= 8
 crossings: netlist
 	@record=runs/$$(date +%F)_crossings; mkdir -p $$record; \
-	command="signoff sim signoff/crossings/blaref.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings"; \
+	command="signoff sim signoff/crossings/blaref.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings"; \
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
 	$$command 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
 	cp build/crossings/spec/table.md build/crossings/spec/values.csv $$record/; \

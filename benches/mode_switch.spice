@@ -15,6 +15,8 @@ let tsw = 0.2u
 let nkick = 10
 let nlast = 9
 save v(vref) v(xadc.top) v(xref.xcore.vset) v(xref.xcore.vbg) v(xref.xcore.xbg.ve)
+save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
+set st_core = xref.xcore
 
 * results live in the const plot, since every analysis opens a new plot
 let st_fast = 0
@@ -47,12 +49,14 @@ let through_down_settle = 0
 let through_down_seen = 0
 let through_down_wanted = 1
 let through_down_low = 0
+let shifters_runs = 0
 
 * static points of both modes, pin held
 op
 let st_vref = v(vref)
 let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
+let st_window = 1
 .include $ROOT/benches/state.inc
 if state_ok
   let const.st_fast = st_vref
@@ -64,11 +68,15 @@ op
 let st_vref = v(vref)
 let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
+let st_window = 1
 .include $ROOT/benches/state.inc
 if state_ok
   let const.st_lp = st_vref
   let const.st_lp_vset = v(xref.xcore.vset)
 end
+
+* the transients run only from two static points that passed their checks
+if (st_fast gt 0) & (st_lp gt 0)
 
 * Low power to fast: 10 MHz kicks from 1 us after the pin rises, judged
 * against the fast static point
@@ -86,6 +94,9 @@ tran 0.1n $&tstop 0 $&tstep
 let const.st_vref = st_fast
 let const.st_vset = st_fast_vset
 .include $ROOT/benches/kick_loop.inc
+let st_window = time ge tstart
+.include $ROOT/benches/shifters.inc
+let const.shifters_runs = shifters_runs + shifters_ok
 let const.up_settle = settle
 let const.up_seen = kicks_seen
 let const.up_wanted = kicks_wanted
@@ -109,6 +120,9 @@ tran 1n $&tstop 0 $&tstep
 let const.st_vref = st_lp
 let const.st_vset = st_lp_vset
 .include $ROOT/benches/kick_loop.inc
+let st_window = time ge tstart
+.include $ROOT/benches/shifters.inc
+let const.shifters_runs = shifters_runs + shifters_ok
 let const.down_settle = settle
 let const.down_seen = kicks_seen
 let const.down_wanted = kicks_wanted
@@ -132,6 +146,9 @@ tran 0.1n $&tstop 0 $&tstep
 let const.st_vref = st_fast
 let const.st_vset = st_fast_vset
 .include $ROOT/benches/kick_loop.inc
+let st_window = time ge tstart
+.include $ROOT/benches/shifters.inc
+let const.shifters_runs = shifters_runs + shifters_ok
 let const.through_settle = settle
 let const.through_seen = kicks_seen
 let const.through_wanted = kicks_wanted
@@ -154,13 +171,18 @@ tran 1n $&tstop 0 $&tstep
 let const.st_vref = st_lp
 let const.st_vset = st_lp_vset
 .include $ROOT/benches/kick_loop.inc
+let st_window = time ge tstart
+.include $ROOT/benches/shifters.inc
+let const.shifters_runs = shifters_runs + shifters_ok
 let const.through_down_settle = settle
 let const.through_down_seen = kicks_seen
 let const.through_down_wanted = kicks_wanted
 let after = time ge tsw
 let const.through_down_low = st_lp - vecmin(v(vref) + 10*(1 - after))
 
-if (st_fast gt 0) & (st_lp gt 0) & (up_seen eq up_wanted) & (down_seen eq down_wanted) & (through_seen eq through_wanted) & (through_down_seen eq through_down_wanted)
+end
+
+if (st_fast gt 0) & (st_lp gt 0) & (up_seen eq up_wanted) & (down_seen eq down_wanted) & (through_seen eq through_wanted) & (through_down_seen eq through_down_wanted) & (shifters_runs eq 4)
   let switch_fast_ns = up_settle*1e9
   let switch_lp_ns = down_settle*1e9
   let through_settle_ns = through_settle*1e9
@@ -174,7 +196,7 @@ if (st_fast gt 0) & (st_lp gt 0) & (up_seen eq up_wanted) & (down_seen eq down_w
   let mode_shift_mv = (st_fast - st_lp)*1e3
   print switch_fast_ns switch_lp_ns through_settle_ns through_down_settle_ns up_low_mv up_high_mv down_low_mv down_high_mv through_low_mv through_down_low_mv mode_shift_mv
 else
-  echo "no figures: a static point failed its state check or a kick was not seen"
+  echo "no figures: a static point failed its state check, a level shifter left its pin or a kick was not seen"
 end
 .endc
 .end

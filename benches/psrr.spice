@@ -1,4 +1,4 @@
-* psrr: supply rejection at 10 kHz, fast mode
+* psrr: supply rejection at 10 kHz, 1 MHz and 10 MHz, fast and low-power mode
 .include $ROOT/spice/blaref.spice
 .include $ROOT/benches/adc_load.spice
 .include $ROOT/benches/pins.spice
@@ -10,19 +10,66 @@ xadc vref 0 ck_ref ck_refb ck_gnd ck_gndb adc_load
 xhold ck_ref ck_refb ck_gnd ck_gndb 0 adc_hold on=1
 
 .control
-let state_now = 0
-op
+* results live in the const plot, since every analysis opens a new plot
+let state_fast = 0
+let state_lp = 0
+let fast_10k = 0
+let fast_1m = 0
+let fast_10m = 0
+let lp_10k = 0
+let lp_1m = 0
+let lp_10m = 0
+let points_ok = 0
 set st_core = xref.xcore
+
+* fast mode: one point a decade from 10 kHz, so 10 kHz, 100 kHz, 1 MHz, 10 MHz
+op
 let st_window = 1
 let st_vref = v(vref)
 let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
 .include $ROOT/benches/state.inc
-let const.state_now = state_ok
-ac lin 1 10k 10k
-if state_now
-  let psrr_10k_db = -20*log10(abs(v(vref)))
-  print psrr_10k_db
+let const.state_fast = state_ok
+ac dec 1 10k 10meg
+let f = real(frequency)
+if (length(f) eq 4) & (abs(f[0]/10k - 1) lt 1m) & (abs(f[2]/1meg - 1) lt 1m) & (abs(f[3]/10meg - 1) lt 1m)
+  let const.points_ok = points_ok + 1
+end
+let rej = -20*log10(abs(v(vref)))
+let const.fast_10k = rej[0]
+let const.fast_1m = rej[2]
+let const.fast_10m = rej[3]
+
+* low-power mode
+alterparam speed=0
+reset
+op
+let st_window = 1
+let st_vref = v(vref)
+let st_vbg = v(xref.xcore.vbg)
+let st_ve = v(xref.xcore.xbg.ve)
+.include $ROOT/benches/state.inc
+let const.state_lp = state_ok
+ac dec 1 10k 10meg
+let f = real(frequency)
+if (length(f) eq 4) & (abs(f[0]/10k - 1) lt 1m) & (abs(f[2]/1meg - 1) lt 1m) & (abs(f[3]/10meg - 1) lt 1m)
+  let const.points_ok = points_ok + 1
+end
+let rej = -20*log10(abs(v(vref)))
+let const.lp_10k = rej[0]
+let const.lp_1m = rej[2]
+let const.lp_10m = rej[3]
+
+if state_fast & state_lp & (points_ok eq 2)
+  let psrr_10k_db = fast_10k
+  let psrr_1m_db = fast_1m
+  let psrr_10m_db = fast_10m
+  let psrr_lp_10k_db = lp_10k
+  let psrr_lp_1m_db = lp_1m
+  let psrr_lp_10m_db = lp_10m
+  print psrr_10k_db psrr_1m_db psrr_10m_db psrr_lp_10k_db psrr_lp_1m_db psrr_lp_10m_db
+else
+  echo "no figures: a state check failed or the sweep missed its frequencies"
 end
 .endc
 .end

@@ -248,6 +248,34 @@ A stalled reference takes minutes to sweep
   trim, bgstab and stab now check the state at their first operating point
   and do not sweep a reference that is not running.
 
+Latches not compared with their pins
+  Only the trim bench compared the shifters' outputs with its code, and
+  only t[4:0]. A transient operating point can leave a latch against its
+  pin, which moves vref by a few trim steps at most and passes the window on
+  vref. Every bench now compares fast, fastb, t[4:0] and tb[4:0] with the
+  pins (benches/shifters.inc), over the measured window in top_fast, top_lp
+  and startup and over the whole temperature sweep in tc. The trim[0] latch
+  held against its pin (tests/cases/shifter_stuck.spice) is refused by
+  every bench.
+
+64 operating points a sample
+  With one operating point per code in both modes, the trim bench took 4.1
+  to 4.2 minutes a sample at tt and 123 of the 164 CPU minutes of the first
+  sign-off run. The elements' currents add on R_out, so code 0 and the five
+  single bits in both modes predict every code. The bench now simulates
+  those 12 points, then the predicted code, then the neighbours of the best
+  code so far until the best code has both neighbours simulated. It needs
+  12 to 16 points, 1.0 minute a sample at tt. Each of the 31 steps is one
+  of five sums of element steps (0 to 1, 1 to 2, 3 to 4, 7 to 8 and -1 to
+  0), so the steps and the window come from the element runs. The table
+  below compares the search with the full sweep (``make trim-sweep``,
+  runs/COMPARE) on the ten samples at tt.
+
+COMPARE_TABLE
+
+Transient fallbacks left
+  TRANSIENT_LIST
+
 Open deviations from the plan
 -----------------------------
 

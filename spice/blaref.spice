@@ -21,7 +21,7 @@ xsc vdd vss vpz t[4] t[3] t[2] t[1] t[0] tb[4] tb[3] tb[2] tb[1] tb[0] vset scal
 
 * buffer with its bias
 xbias vdd vss vpp fast fastb vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg biasgen
-xbuf vdd vss vset inn out vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg v1 c1 x c2
+xbuf vdd vss vset inn out vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg fastb v1 c1 x c2
 + buffer
 .ends blaref_open
 

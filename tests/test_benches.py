@@ -191,8 +191,30 @@ class Static(unittest.TestCase):
         self.assertAlmostEqual(fig["vn_uvrms"], expected, delta=0.02 * expected)
 
     def test_psrr(self):
+        # vset moves by 1 mV/V and the follower passes it through its pole at
+        # 1/(2 pi 11.0 ns) = 14.5 MHz: 60.0 dB at 1 MHz, 61.7 dB at 10 MHz
         _, fig = bench("psrr", "known", fake_psr="1m")
         self.assertAlmostEqual(fig["psrr_10k_db"], 60, delta=0.1)
+        self.assertAlmostEqual(fig["psrr_1m_db"], 60.02, delta=0.1)
+        self.assertAlmostEqual(fig["psrr_10m_db"], 61.70, delta=0.3)
+        self.assertAlmostEqual(fig["psrr_lp_10k_db"], 60, delta=0.1)
+        self.assertAlmostEqual(fig["psrr_lp_10m_db"], 61.70, delta=0.3)
+
+    def test_supply_step(self):
+        # 0.1 of a 300 mV, 21 ns drop through tau = 11.0 ns peaks at
+        # 30 mV (1 - exp(-21/11)) = 25.5 mV, less the edges' share, and is
+        # back within 1 mV 11.0 ns x ln(25.3) = 35.5 ns after vdd returns
+        _, fig = bench("supply_step", "known", fake_psr="0.1")
+        self.assertAlmostEqual(fig["step_fast_mv"], 25.3, delta=0.5)
+        self.assertAlmostEqual(fig["step_fast_recover_ns"], 35.5, delta=1.5)
+        self.assertAlmostEqual(fig["step_lp_mv"], 25.3, delta=0.5)
+        self.assertAlmostEqual(fig["step_lp_recover_ns"], 35.5, delta=1.5)
+
+    def test_supply_step_sign(self):
+        # vref rising with the drop is as large an excursion as vref falling
+        _, fig = bench("supply_step", "rising", fake_psr="-0.1")
+        self.assertAlmostEqual(fig["step_fast_mv"], 25.3, delta=0.5)
+        self.assertAlmostEqual(fig["step_fast_recover_ns"], 35.5, delta=1.5)
 
 
 class StartUp(unittest.TestCase):
@@ -216,8 +238,9 @@ class StateCheck(unittest.TestCase):
         "stab": ["pm_fast_deg", "pm_lp_deg", "loop_pm_min_deg", "loop_gm_min_db"],
         "bgstab": ["pm_deg"], "vref": ["vref_v"],
         "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
-        "psrr": ["psrr_10k_db"], "startup": ["t_ready_us", "vce_max_v"],
+        "psrr": ["psrr_10k_db", "psrr_10m_db", "psrr_lp_10m_db"], "startup": ["t_ready_us", "vce_max_v"],
         "mode_switch": ["switch_fast_ns", "switch_lp_ns"],
+        "supply_step": ["step_fast_mv", "step_fast_recover_ns", "step_lp_mv"],
     }
 
     def test_dead_reference(self):

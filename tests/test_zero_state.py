@@ -13,7 +13,9 @@ BENCHES = {
     "stab": ["pm_fast_deg", "pm_lp_deg", "loop_pm_min_deg", "loop_gm_min_db"],
     "bgstab": ["pm_deg"], "vref": ["vref_v"],
     "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
-    "psrr": ["psrr_10k_db"], "startup": ["t_ready_us", "vce_max_v"],
+    "psrr": ["psrr_10k_db", "psrr_10m_db"], "startup": ["t_ready_us", "vce_max_v"],
+    "mode_switch": ["switch_fast_ns", "switch_lp_ns"],
+    "supply_step": ["step_fast_mv", "step_lp_mv"],
 }
 WORKERS = int(os.environ.get("TEST_WORKERS", "4"))
 

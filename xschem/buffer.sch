@@ -7,9 +7,9 @@ E {}
 T {TCFC buffer, unity-gain follower on vref} 0 0 0 0 0.4 0.4 {}
 T {Typed out by xschem/gen/buffer.py. Edit the script, not this schematic.} 0 40 0 0 0.2 0.2 {}
 T {Input stage: folded cascode, PMOS pair} 400 100 0 0 0.3 0.3 {}
-T {Gain stage with TCFC feedback} 1500 100 0 0 0.3 0.3 {}
-T {Push-pull output stage} 1500 1240 0 0 0.3 0.3 {}
-T {Estimated wire loads} 2400 100 0 0 0.3 0.3 {}
+T {Gain stage with TCFC feedback} 1800 100 0 0 0.3 0.3 {}
+T {Push-pull output stage} 1800 1240 0 0 0.3 0.3 {}
+T {Estimated wire loads} 2700 100 0 0 0.3 0.3 {}
 T {Sizing, noise first ("Design procedure for optimizing CMOS low noise operational amplifiers", section 3.2)
 1. gm1 from the 7 uVrms output share, flicker included. Flicker dominates, so the pair area is chosen first:
    400 um2 per side gives 3.3 uVrms for the pair, the whole buffer stays near 3.5 uVrms at tt.
@@ -32,391 +32,404 @@ C {devices/ipin.sym} 100 330 0 0 {name=p8 lab=vbn_casc}
 C {devices/ipin.sym} 100 360 0 0 {name=p9 lab=vbp_casc}
 C {devices/ipin.sym} 100 390 0 0 {name=p10 lab=vbp_tcfc}
 C {devices/ipin.sym} 100 420 0 0 {name=p11 lab=vbp_cg}
-C {devices/iopin.sym} 100 450 0 0 {name=p12 lab=v1}
-C {devices/iopin.sym} 100 480 0 0 {name=p13 lab=c1}
-C {devices/iopin.sym} 100 510 0 0 {name=p14 lab=x}
-C {devices/iopin.sym} 100 540 0 0 {name=p15 lab=c2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 220 0 0 {name=MP0
+C {devices/ipin.sym} 100 450 0 0 {name=p12 lab=fastb}
+C {devices/iopin.sym} 100 480 0 0 {name=p13 lab=v1}
+C {devices/iopin.sym} 100 510 0 0 {name=p14 lab=c1}
+C {devices/iopin.sym} 100 540 0 0 {name=p15 lab=x}
+C {devices/iopin.sym} 100 570 0 0 {name=p16 lab=c2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=MP0
 l=2u
 w=40u
 ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 520 250 520 280 {lab=tail}
-C {devices/lab_pin.sym} 520 280 0 1 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 480 220 0 0 {name=l2 lab=vbp_tail}
-N 520 190 520 160 {lab=vdd}
-C {devices/lab_pin.sym} 520 160 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 520 220 0 1 {name=l4 lab=vdd}
-T {tail 40 uA, Vdsat 0.26 V} 650 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 380 0 0 {name=MP1A
+N 740 250 740 280 {lab=tail}
+C {devices/lab_pin.sym} 740 280 0 1 {name=l1 lab=tail}
+C {devices/lab_pin.sym} 700 220 0 0 {name=l2 lab=vbp_tail}
+N 740 190 740 160 {lab=vdd}
+C {devices/lab_pin.sym} 740 160 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 740 220 0 1 {name=l4 lab=vdd}
+T {tail 40 uA, Vdsat 0.26 V} 870 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 380 0 0 {name=MP1A
 l=1u
 w=400u
 ng=40
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 520 410 520 440 {lab=fa}
-C {devices/lab_pin.sym} 520 440 0 1 {name=l5 lab=fa}
-C {devices/lab_pin.sym} 480 380 0 0 {name=l6 lab=inn}
-N 520 350 520 320 {lab=tail}
-C {devices/lab_pin.sym} 520 320 0 1 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 520 380 0 1 {name=l8 lab=tail}
+N 740 410 740 440 {lab=fa}
+C {devices/lab_pin.sym} 740 440 0 1 {name=l5 lab=fa}
+C {devices/lab_pin.sym} 700 380 0 0 {name=l6 lab=inn}
+N 740 350 740 320 {lab=tail}
+C {devices/lab_pin.sym} 740 320 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 740 380 0 1 {name=l8 lab=tail}
 T {gm1 0.38 mS at 20 uA (gm/Id 19)
-400 um2 per side sets the flicker} 650 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1010 380 0 0 {name=MP1B
+400 um2 per side sets the flicker} 870 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1230 380 0 0 {name=MP1B
 l=1u
 w=400u
 ng=40
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1030 410 1030 440 {lab=fb}
-C {devices/lab_pin.sym} 1030 440 0 1 {name=l9 lab=fb}
-C {devices/lab_pin.sym} 990 380 0 0 {name=l10 lab=inp}
-N 1030 350 1030 320 {lab=tail}
-C {devices/lab_pin.sym} 1030 320 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 1030 380 0 1 {name=l12 lab=tail}
+N 1250 410 1250 440 {lab=fb}
+C {devices/lab_pin.sym} 1250 440 0 1 {name=l9 lab=fb}
+C {devices/lab_pin.sym} 1210 380 0 0 {name=l10 lab=inp}
+N 1250 350 1250 320 {lab=tail}
+C {devices/lab_pin.sym} 1250 320 0 1 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 1250 380 0 1 {name=l12 lab=tail}
 T {bulk on the tail: no body effect
-in the pair} 1160 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 540 0 0 {name=MN3A
+in the pair} 1380 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 540 0 0 {name=MN3A
 l=24u
 w=60u
 ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 520 510 520 480 {lab=fa}
-C {devices/lab_pin.sym} 520 480 0 1 {name=l13 lab=fa}
-C {devices/lab_pin.sym} 480 540 0 0 {name=l14 lab=vbn_sink}
-N 520 570 520 600 {lab=vss}
-C {devices/lab_pin.sym} 520 600 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 520 540 0 1 {name=l16 lab=vss}
-T {41 uA at gm/Id 3.5: gm3/gm1 0.39} 650 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1010 540 0 0 {name=MN3B
+N 740 510 740 480 {lab=fa}
+C {devices/lab_pin.sym} 740 480 0 1 {name=l13 lab=fa}
+C {devices/lab_pin.sym} 700 540 0 0 {name=l14 lab=vbn_sink}
+N 740 570 740 600 {lab=vss}
+C {devices/lab_pin.sym} 740 600 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 740 540 0 1 {name=l16 lab=vss}
+T {41 uA at gm/Id 3.5: gm3/gm1 0.39} 870 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1230 540 0 0 {name=MN3B
 l=24u
 w=60u
 ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 1030 510 1030 480 {lab=fb}
-C {devices/lab_pin.sym} 1030 480 0 1 {name=l17 lab=fb}
-C {devices/lab_pin.sym} 990 540 0 0 {name=l18 lab=vbn_sink}
-N 1030 570 1030 600 {lab=vss}
-C {devices/lab_pin.sym} 1030 600 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1030 540 0 1 {name=l20 lab=vss}
+N 1250 510 1250 480 {lab=fb}
+C {devices/lab_pin.sym} 1250 480 0 1 {name=l17 lab=fb}
+C {devices/lab_pin.sym} 1210 540 0 0 {name=l18 lab=vbn_sink}
+N 1250 570 1250 600 {lab=vss}
+C {devices/lab_pin.sym} 1250 600 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1250 540 0 1 {name=l20 lab=vss}
 T {1440 um2 each: offset and the
-fast/low-power shift} 1160 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 700 0 0 {name=MN5A
+fast/low-power shift} 1380 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 700 0 0 {name=MN5A
 l=0.5u
 w=30u
 ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 520 670 520 640 {lab=m}
-C {devices/lab_pin.sym} 520 640 0 1 {name=l21 lab=m}
-C {devices/lab_pin.sym} 480 700 0 0 {name=l22 lab=vbn_casc}
-N 520 730 520 760 {lab=fa}
-C {devices/lab_pin.sym} 520 760 0 1 {name=l23 lab=fa}
-C {devices/lab_pin.sym} 520 700 0 1 {name=l24 lab=vss}
+N 740 670 740 640 {lab=m}
+C {devices/lab_pin.sym} 740 640 0 1 {name=l21 lab=m}
+C {devices/lab_pin.sym} 700 700 0 0 {name=l22 lab=vbn_casc}
+N 740 730 740 760 {lab=fa}
+C {devices/lab_pin.sym} 740 760 0 1 {name=l23 lab=fa}
+C {devices/lab_pin.sym} 740 700 0 1 {name=l24 lab=vss}
 T {cascode, short L keeps the
-fold pole high} 650 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1010 700 0 0 {name=MN5B
+fold pole high} 870 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1230 700 0 0 {name=MN5B
 l=0.5u
 w=30u
 ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 1030 670 1030 640 {lab=v1}
-C {devices/lab_pin.sym} 1030 640 0 1 {name=l25 lab=v1}
-C {devices/lab_pin.sym} 990 700 0 0 {name=l26 lab=vbn_casc}
-N 1030 730 1030 760 {lab=fb}
-C {devices/lab_pin.sym} 1030 760 0 1 {name=l27 lab=fb}
-C {devices/lab_pin.sym} 1030 700 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 860 0 0 {name=MP7A
+N 1250 670 1250 640 {lab=v1}
+C {devices/lab_pin.sym} 1250 640 0 1 {name=l25 lab=v1}
+C {devices/lab_pin.sym} 1210 700 0 0 {name=l26 lab=vbn_casc}
+N 1250 730 1250 760 {lab=fb}
+C {devices/lab_pin.sym} 1250 760 0 1 {name=l27 lab=fb}
+C {devices/lab_pin.sym} 1250 700 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 860 0 0 {name=MP7A
 l=14u
 w=200u
 ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 520 890 520 920 {lab=ma}
-C {devices/lab_pin.sym} 520 920 0 1 {name=l29 lab=ma}
-C {devices/lab_pin.sym} 480 860 0 0 {name=l30 lab=m}
-N 520 830 520 800 {lab=vdd}
-C {devices/lab_pin.sym} 520 800 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 520 860 0 1 {name=l32 lab=vdd}
-T {mirror, 2800 um2 for flicker and offset} 650 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1010 860 0 0 {name=MP7B
+N 740 890 740 920 {lab=ma}
+C {devices/lab_pin.sym} 740 920 0 1 {name=l29 lab=ma}
+C {devices/lab_pin.sym} 700 860 0 0 {name=l30 lab=m}
+N 740 830 740 800 {lab=vdd}
+C {devices/lab_pin.sym} 740 800 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 740 860 0 1 {name=l32 lab=vdd}
+T {mirror, 2800 um2 for flicker and offset} 870 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1230 860 0 0 {name=MP7B
 l=14u
 w=200u
 ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1030 890 1030 920 {lab=mb}
-C {devices/lab_pin.sym} 1030 920 0 1 {name=l33 lab=mb}
-C {devices/lab_pin.sym} 990 860 0 0 {name=l34 lab=m}
-N 1030 830 1030 800 {lab=vdd}
-C {devices/lab_pin.sym} 1030 800 0 1 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 1030 860 0 1 {name=l36 lab=vdd}
+N 1250 890 1250 920 {lab=mb}
+C {devices/lab_pin.sym} 1250 920 0 1 {name=l33 lab=mb}
+C {devices/lab_pin.sym} 1210 860 0 0 {name=l34 lab=m}
+N 1250 830 1250 800 {lab=vdd}
+C {devices/lab_pin.sym} 1250 800 0 1 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 1250 860 0 1 {name=l36 lab=vdd}
 T {18 pF of gate on m puts the mirror
-pole near 1.1 MHz, well below f_c} 1160 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1020 0 0 {name=MP8A
+pole near 1.1 MHz, well below f_c} 1380 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1020 0 0 {name=MP8A
 l=0.5u
 w=80u
 ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 520 1050 520 1080 {lab=m}
-C {devices/lab_pin.sym} 520 1080 0 1 {name=l37 lab=m}
-C {devices/lab_pin.sym} 480 1020 0 0 {name=l38 lab=vbp_casc}
-N 520 990 520 960 {lab=ma}
-C {devices/lab_pin.sym} 520 960 0 1 {name=l39 lab=ma}
-C {devices/lab_pin.sym} 520 1020 0 1 {name=l40 lab=vdd}
+N 740 1050 740 1080 {lab=m}
+C {devices/lab_pin.sym} 740 1080 0 1 {name=l37 lab=m}
+C {devices/lab_pin.sym} 700 1020 0 0 {name=l38 lab=vbp_casc}
+N 740 990 740 960 {lab=ma}
+C {devices/lab_pin.sym} 740 960 0 1 {name=l39 lab=ma}
+C {devices/lab_pin.sym} 740 1020 0 1 {name=l40 lab=vdd}
 T {cascode, Vdsat 0.13 V leaves room
-for v1 at ff_hot} 650 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1010 1020 0 0 {name=MP8B
+for v1 at ff_hot} 870 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1230 1020 0 0 {name=MP8B
 l=0.5u
 w=80u
 ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1030 1050 1030 1080 {lab=v1}
-C {devices/lab_pin.sym} 1030 1080 0 1 {name=l41 lab=v1}
-C {devices/lab_pin.sym} 990 1020 0 0 {name=l42 lab=vbp_casc}
-N 1030 990 1030 960 {lab=mb}
-C {devices/lab_pin.sym} 1030 960 0 1 {name=l43 lab=mb}
-C {devices/lab_pin.sym} 1030 1020 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 220 0 0 {name=MP9
+N 1250 1050 1250 1080 {lab=v1}
+C {devices/lab_pin.sym} 1250 1080 0 1 {name=l41 lab=v1}
+C {devices/lab_pin.sym} 1210 1020 0 0 {name=l42 lab=vbp_casc}
+N 1250 990 1250 960 {lab=mb}
+C {devices/lab_pin.sym} 1250 960 0 1 {name=l43 lab=mb}
+C {devices/lab_pin.sym} 1250 1020 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 220 0 0 {name=MP9
 l=0.5u
 w=6u
 ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1860 250 1860 280 {lab=a}
-C {devices/lab_pin.sym} 1860 280 0 1 {name=l45 lab=a}
-C {devices/lab_pin.sym} 1820 220 0 0 {name=l46 lab=v1}
-N 1860 190 1860 160 {lab=vdd}
-C {devices/lab_pin.sym} 1860 160 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 1860 220 0 1 {name=l48 lab=vdd}
-T {one output unit: class-AB replica} 1990 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 380 0 0 {name=MN10
+N 2160 250 2160 280 {lab=a}
+C {devices/lab_pin.sym} 2160 280 0 1 {name=l45 lab=a}
+C {devices/lab_pin.sym} 2120 220 0 0 {name=l46 lab=v1}
+N 2160 190 2160 160 {lab=vdd}
+C {devices/lab_pin.sym} 2160 160 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 2160 220 0 1 {name=l48 lab=vdd}
+T {one output unit: class-AB replica} 2290 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 380 0 0 {name=MN10
 l=0.5u
 w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 1860 350 1860 320 {lab=a}
-C {devices/lab_pin.sym} 1860 320 0 1 {name=l49 lab=a}
-C {devices/lab_pin.sym} 1820 380 0 0 {name=l50 lab=a}
-N 1860 410 1860 440 {lab=vss}
-C {devices/lab_pin.sym} 1860 440 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 1860 380 0 1 {name=l52 lab=vss}
-T {mirror 1:6, I(MP9) = I13/6} 1990 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 540 0 0 {name=MN13[5:0]
+N 2160 350 2160 320 {lab=a}
+C {devices/lab_pin.sym} 2160 320 0 1 {name=l49 lab=a}
+C {devices/lab_pin.sym} 2120 380 0 0 {name=l50 lab=a}
+N 2160 410 2160 440 {lab=vss}
+C {devices/lab_pin.sym} 2160 440 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 2160 380 0 1 {name=l52 lab=vss}
+T {mirror 1:6, I(MP9) = I13/6} 2290 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 540 0 0 {name=MN13[5:0]
 l=0.5u
 w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 1860 510 1860 480 {lab=v2}
-C {devices/lab_pin.sym} 1860 480 0 1 {name=l53 lab=v2}
-C {devices/lab_pin.sym} 1820 540 0 0 {name=l54 lab=a}
-N 1860 570 1860 600 {lab=vss}
-C {devices/lab_pin.sym} 1860 600 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 1860 540 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 700 0 0 {name=MP11
+N 2160 510 2160 480 {lab=v2}
+C {devices/lab_pin.sym} 2160 480 0 1 {name=l53 lab=v2}
+C {devices/lab_pin.sym} 2120 540 0 0 {name=l54 lab=a}
+N 2160 570 2160 600 {lab=vss}
+C {devices/lab_pin.sym} 2160 600 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 2160 540 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 700 0 0 {name=MP11
 l=1u
 w=60u
 ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1860 730 1860 760 {lab=x}
-C {devices/lab_pin.sym} 1860 760 0 1 {name=l57 lab=x}
-C {devices/lab_pin.sym} 1820 700 0 0 {name=l58 lab=vbp_tcfc}
-N 1860 670 1860 640 {lab=vdd}
-C {devices/lab_pin.sym} 1860 640 0 1 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1860 700 0 1 {name=l60 lab=vdd}
-T {I13 = 57 uA} 1990 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 860 0 0 {name=MP12
+N 2160 730 2160 760 {lab=x}
+C {devices/lab_pin.sym} 2160 760 0 1 {name=l57 lab=x}
+C {devices/lab_pin.sym} 2120 700 0 0 {name=l58 lab=vbp_tcfc}
+N 2160 670 2160 640 {lab=vdd}
+C {devices/lab_pin.sym} 2160 640 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 2160 700 0 1 {name=l60 lab=vdd}
+T {I13 = 57 uA} 2290 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 860 0 0 {name=MP12
 l=0.5u
 w=100u
 ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1860 890 1860 920 {lab=v2}
-C {devices/lab_pin.sym} 1860 920 0 1 {name=l61 lab=v2}
-C {devices/lab_pin.sym} 1820 860 0 0 {name=l62 lab=vbp_cg}
-N 1860 830 1860 800 {lab=x}
-C {devices/lab_pin.sym} 1860 800 0 1 {name=l63 lab=x}
-C {devices/lab_pin.sym} 1860 860 0 1 {name=l64 lab=vdd}
+N 2160 890 2160 920 {lab=v2}
+C {devices/lab_pin.sym} 2160 920 0 1 {name=l61 lab=v2}
+C {devices/lab_pin.sym} 2120 860 0 0 {name=l62 lab=vbp_cg}
+N 2160 830 2160 800 {lab=x}
+C {devices/lab_pin.sym} 2160 800 0 1 {name=l63 lab=x}
+C {devices/lab_pin.sym} 2160 860 0 1 {name=l64 lab=vdd}
 T {gmt 0.68 mS, common-gate buffer
-for the Cm2 current} 1990 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 1000 0 0 {name=CM2
+for the Cm2 current} 2290 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2140 1000 0 0 {name=CM2
 model=cap_cmim
 w=21.6u
 l=21.6u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 970 0 0 {name=l65 lab=c2}
-C {devices/lab_pin.sym} 1840 1030 0 0 {name=l66 lab=out}
-T {Cm2 0.70 pF: gmt/Cm2 155 MHz} 1990 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 1360 0 0 {name=MPO[47:0]
+C {devices/lab_pin.sym} 2140 970 0 0 {name=l65 lab=c2}
+C {devices/lab_pin.sym} 2140 1030 0 0 {name=l66 lab=out}
+T {Cm2 0.70 pF: gmt/Cm2 155 MHz} 2290 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 1360 0 0 {name=MPO[47:0]
 l=0.5u
 w=6u
 ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-N 1860 1390 1860 1420 {lab=out}
-C {devices/lab_pin.sym} 1860 1420 0 1 {name=l67 lab=out}
-C {devices/lab_pin.sym} 1820 1360 0 0 {name=l68 lab=v1}
-N 1860 1330 1860 1300 {lab=vdd}
-C {devices/lab_pin.sym} 1860 1300 0 1 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 1860 1360 0 1 {name=l70 lab=vdd}
+N 2160 1390 2160 1420 {lab=out}
+C {devices/lab_pin.sym} 2160 1420 0 1 {name=l67 lab=out}
+C {devices/lab_pin.sym} 2120 1360 0 0 {name=l68 lab=v1}
+N 2160 1330 2160 1300 {lab=vdd}
+C {devices/lab_pin.sym} 2160 1300 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 2160 1360 0 1 {name=l70 lab=vdd}
 T {48 units of MP9: I_out = 8 I13
-= 435 uA, 0.41 pF of gate on v1} 1990 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 1520 0 0 {name=MNO
+= 435 uA, 0.41 pF of gate on v1} 2290 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 1520 0 0 {name=MNO
 l=0.5u
 w=80u
 ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 1860 1490 1860 1460 {lab=out}
-C {devices/lab_pin.sym} 1860 1460 0 1 {name=l71 lab=out}
-C {devices/lab_pin.sym} 1820 1520 0 0 {name=l72 lab=v2}
-N 1860 1550 1860 1580 {lab=vss}
-C {devices/lab_pin.sym} 1860 1580 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 1860 1520 0 1 {name=l74 lab=vss}
-T {Vdsat 0.2 V keeps v2 near 0.15 pF} 1990 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 1660 0 0 {name=CM1
+N 2160 1490 2160 1460 {lab=out}
+C {devices/lab_pin.sym} 2160 1460 0 1 {name=l71 lab=out}
+C {devices/lab_pin.sym} 2120 1520 0 0 {name=l72 lab=v2}
+N 2160 1550 2160 1580 {lab=vss}
+C {devices/lab_pin.sym} 2160 1580 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 2160 1520 0 1 {name=l74 lab=vss}
+T {Vdsat 0.2 V keeps v2 near 0.15 pF} 2290 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2140 1660 0 0 {name=CM1
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1630 0 0 {name=l75 lab=c1}
-C {devices/lab_pin.sym} 1840 1690 0 0 {name=l76 lab=out}
-T {Cm1 2.0 pF, four times C1 on v1} 1990 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 200 0 0 {name=CW_inp
+C {devices/lab_pin.sym} 2140 1630 0 0 {name=l75 lab=c1}
+C {devices/lab_pin.sym} 2140 1690 0 0 {name=l76 lab=out}
+T {Cm1 2.0 pF, four times C1 on v1} 2290 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 200 0 0 {name=CW_inp
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 170 0 0 {name=l77 lab=inp}
-C {devices/lab_pin.sym} 2500 230 0 0 {name=l78 lab=vss}
-T {estimated wire load} 2650 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2910 200 0 0 {name=CW_inn
+C {devices/lab_pin.sym} 2800 170 0 0 {name=l77 lab=inp}
+C {devices/lab_pin.sym} 2800 230 0 0 {name=l78 lab=vss}
+T {estimated wire load} 2950 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3210 200 0 0 {name=CW_inn
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2910 170 0 0 {name=l79 lab=inn}
-C {devices/lab_pin.sym} 2910 230 0 0 {name=l80 lab=vss}
-T {estimated wire load} 3060 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 320 0 0 {name=CW_out
+C {devices/lab_pin.sym} 3210 170 0 0 {name=l79 lab=inn}
+C {devices/lab_pin.sym} 3210 230 0 0 {name=l80 lab=vss}
+T {estimated wire load} 3360 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 320 0 0 {name=CW_out
 model=cparasitic
 C=50f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 290 0 0 {name=l81 lab=out}
-C {devices/lab_pin.sym} 2500 350 0 0 {name=l82 lab=vss}
-T {estimated wire load} 2650 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2910 320 0 0 {name=CW_v1
+C {devices/lab_pin.sym} 2800 290 0 0 {name=l81 lab=out}
+C {devices/lab_pin.sym} 2800 350 0 0 {name=l82 lab=vss}
+T {estimated wire load} 2950 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3210 320 0 0 {name=CW_v1
 model=cparasitic
 C=40f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2910 290 0 0 {name=l83 lab=v1}
-C {devices/lab_pin.sym} 2910 350 0 0 {name=l84 lab=vss}
-T {estimated wire load} 3060 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 440 0 0 {name=CW_v2
+C {devices/lab_pin.sym} 3210 290 0 0 {name=l83 lab=v1}
+C {devices/lab_pin.sym} 3210 350 0 0 {name=l84 lab=vss}
+T {estimated wire load} 3360 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 440 0 0 {name=CW_v2
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 410 0 0 {name=l85 lab=v2}
-C {devices/lab_pin.sym} 2500 470 0 0 {name=l86 lab=vss}
-T {estimated wire load} 2650 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2910 440 0 0 {name=CW_x
+C {devices/lab_pin.sym} 2800 410 0 0 {name=l85 lab=v2}
+C {devices/lab_pin.sym} 2800 470 0 0 {name=l86 lab=vss}
+T {estimated wire load} 2950 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3210 440 0 0 {name=CW_x
 model=cparasitic
 C=10f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2910 410 0 0 {name=l87 lab=x}
-C {devices/lab_pin.sym} 2910 470 0 0 {name=l88 lab=vss}
-T {estimated wire load} 3060 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 560 0 0 {name=CW_m
+C {devices/lab_pin.sym} 3210 410 0 0 {name=l87 lab=x}
+C {devices/lab_pin.sym} 3210 470 0 0 {name=l88 lab=vss}
+T {estimated wire load} 3360 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 560 0 0 {name=CW_m
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 530 0 0 {name=l89 lab=m}
-C {devices/lab_pin.sym} 2500 590 0 0 {name=l90 lab=vss}
-T {estimated wire load} 2650 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2910 560 0 0 {name=CW_a
+C {devices/lab_pin.sym} 2800 530 0 0 {name=l89 lab=m}
+C {devices/lab_pin.sym} 2800 590 0 0 {name=l90 lab=vss}
+T {estimated wire load} 2950 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3210 560 0 0 {name=CW_a
 model=cparasitic
 C=10f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2910 530 0 0 {name=l91 lab=a}
-C {devices/lab_pin.sym} 2910 590 0 0 {name=l92 lab=vss}
-T {estimated wire load} 3060 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 680 0 0 {name=CW_vbp_tail
+C {devices/lab_pin.sym} 3210 530 0 0 {name=l91 lab=a}
+C {devices/lab_pin.sym} 3210 590 0 0 {name=l92 lab=vss}
+T {estimated wire load} 3360 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 680 0 0 {name=CW_vbp_tail
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 650 0 0 {name=l93 lab=vbp_tail}
-C {devices/lab_pin.sym} 2500 710 0 0 {name=l94 lab=vss}
-T {estimated wire load} 2650 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2910 680 0 0 {name=CW_vbn_sink
+C {devices/lab_pin.sym} 2800 650 0 0 {name=l93 lab=vbp_tail}
+C {devices/lab_pin.sym} 2800 710 0 0 {name=l94 lab=vss}
+T {estimated wire load} 2950 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3210 680 0 0 {name=CW_vbn_sink
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2910 650 0 0 {name=l95 lab=vbn_sink}
-C {devices/lab_pin.sym} 2910 710 0 0 {name=l96 lab=vss}
-T {estimated wire load} 3060 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 800 0 0 {name=CW_vbn_casc
+C {devices/lab_pin.sym} 3210 650 0 0 {name=l95 lab=vbn_sink}
+C {devices/lab_pin.sym} 3210 710 0 0 {name=l96 lab=vss}
+T {estimated wire load} 3360 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 800 0 0 {name=CW_vbn_casc
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 770 0 0 {name=l97 lab=vbn_casc}
-C {devices/lab_pin.sym} 2500 830 0 0 {name=l98 lab=vss}
-T {estimated wire load} 2650 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2910 800 0 0 {name=CW_vbp_casc
+C {devices/lab_pin.sym} 2800 770 0 0 {name=l97 lab=vbn_casc}
+C {devices/lab_pin.sym} 2800 830 0 0 {name=l98 lab=vss}
+T {estimated wire load} 2950 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3210 800 0 0 {name=CW_vbp_casc
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2910 770 0 0 {name=l99 lab=vbp_casc}
-C {devices/lab_pin.sym} 2910 830 0 0 {name=l100 lab=vss}
-T {estimated wire load} 3060 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 920 0 0 {name=CW_vbp_tcfc
+C {devices/lab_pin.sym} 3210 770 0 0 {name=l99 lab=vbp_casc}
+C {devices/lab_pin.sym} 3210 830 0 0 {name=l100 lab=vss}
+T {estimated wire load} 3360 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 920 0 0 {name=CW_vbp_tcfc
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 890 0 0 {name=l101 lab=vbp_tcfc}
-C {devices/lab_pin.sym} 2500 950 0 0 {name=l102 lab=vss}
-T {estimated wire load} 2650 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2910 920 0 0 {name=CW_vbp_cg
+C {devices/lab_pin.sym} 2800 890 0 0 {name=l101 lab=vbp_tcfc}
+C {devices/lab_pin.sym} 2800 950 0 0 {name=l102 lab=vss}
+T {estimated wire load} 2950 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3210 920 0 0 {name=CW_vbp_cg
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2910 890 0 0 {name=l103 lab=vbp_cg}
-C {devices/lab_pin.sym} 2910 950 0 0 {name=l104 lab=vss}
-T {estimated wire load} 3060 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 1120 0 0 {name=CCG
+C {devices/lab_pin.sym} 3210 890 0 0 {name=l103 lab=vbp_cg}
+C {devices/lab_pin.sym} 3210 950 0 0 {name=l104 lab=vss}
+T {estimated wire load} 3360 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2140 1120 0 0 {name=CCG
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1090 0 0 {name=l105 lab=vbp_cg}
-C {devices/lab_pin.sym} 1840 1150 0 0 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 2140 1090 0 0 {name=l105 lab=vbp_cg}
+C {devices/lab_pin.sym} 2140 1150 0 0 {name=l106 lab=vss}
 T {2 pF holds vbp_cg against the swing of x
 through the MP12 gate; without it the
-low-power kick tail doubles} 1990 1090 0 0 0.2 0.2 {}
+low-power kick tail doubles. To vss,
+like x, which Cm2 holds to out} 2290 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1160 0 0 {name=CQ
+model=cap_cmim
+w=4.7u
+l=4.7u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1130 0 0 {name=l107 lab=inp}
+C {devices/lab_pin.sym} 720 1190 0 0 {name=l108 lab=fastb}
+T {33 fF: takes back the 90 to 100 fC that
+the pair and fold push into vset when
+the tail steps 9:1 with speed} 870 1130 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ sheet.iopin("vdd", "vss")
 sheet.ipin("inp", "inn")
 sheet.opin("out")
 sheet.ipin(*BIAS_NETS)
+sheet.ipin("fastb")
 
 # Cm1 and Cm2 reach v1 and x through the top level (c1 to v1, c2 to x), so
 # that the loop-gain bench can break the Miller and TCFC loops there.
@@ -66,9 +67,12 @@ wire_loads.update((net, "20f") for net in BIAS_NETS)
 for number, (net, c) in enumerate(wire_loads.items()):
     wires.cpara(f"CW_{net}", net, c, note="estimated wire load", beside=number % 2 == 1)
 
-stage2.cmim("CCG", "vbp_cg", "vdd", "36.5u", "36.5u",
+stage2.cmim("CCG", "vbp_cg", "vss", "36.5u", "36.5u",
             note="2 pF holds vbp_cg against the swing of x\nthrough the MP12 gate; without it the\n"
-                 "low-power kick tail doubles")
+                 "low-power kick tail doubles. To vss,\nlike x, which Cm2 holds to out")
+stage1.cmim("CQ", "inp", "fastb", "4.7u", "4.7u",
+            note="33 fF: takes back the 90 to 100 fC that\nthe pair and fold push into vset when\n"
+                 "the tail steps 9:1 with speed")
 
 sheet.footnote("""\
 Sizing, noise first ("Design procedure for optimizing CMOS low noise operational amplifiers", section 3.2)
