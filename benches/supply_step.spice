@@ -27,6 +27,17 @@ set st_core = xref.xcore
 save v(vref) v(xref.xcore.vbg) v(xref.xcore.xbg.ve)
 save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
 
+* a reference that is not running at its operating point is not stepped
+let op_ok = 0
+op
+let st_window = 1
+let st_vref = v(vref)
+let st_vbg = v(xref.xcore.vbg)
+let st_ve = v(xref.xcore.xbg.ve)
+.include $ROOT/benches/state.inc
+let const.op_ok = state_ok
+
+if op_ok
 foreach mode 1 0
   alterparam speed = $mode
   reset
@@ -60,6 +71,7 @@ foreach mode 1 0
   else
     echo "no figure in speed $mode: state check failed or vref not back within 1 mV for the last 1 us"
   end
+end
 end
 
 if fast_ok & lp_ok

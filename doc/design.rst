@@ -85,10 +85,18 @@ times the gate load on v1) from the output to v1. A replica of one output
 unit and a 1:6 mirror set the output current to eight times the TCFC
 branch (435 uA at tt in fast mode).
 
-The bias generator copies I_P from vpp into nine parallel slices per line
-and switches eight of them off in low-power mode, so its own devices run
-at the same density in both modes. Each bias net comes from a replica
-diode of the device it biases.
+The bias generator has one master. An always-on slice on vpp and eight
+fast-only slices on a local line vpl (so their switching does not step vpp)
+feed a full copy of the stage-1 sink, which sets vbn_sink: 41 uA in fast
+mode, 4.56 uA in low power. Every PMOS bias line (vbp_tail, vbp_tcfc,
+vbp_cg, vbp_casc) is fed by a slave on vbn_sink, one MN3 finger cascoded
+like the sinks, so every current of stage 1 follows one gate voltage when
+the speed pin changes, and the tail never exceeds the sinks. Each bias net
+ends in a replica diode of the device it biases; vbp_cg has its own copy of
+MP11, so that its 2 pF (CCG) can sit on vss, the rail that MP12's source x
+follows through Cm2, while vbp_tcfc stays a diode to vdd. A 33 fF
+cap_cmim (CQ) from inp to fastb takes back the charge that the input pair
+pushes into vset when its tail steps 9:1.
 
 Level shifters
 --------------
@@ -114,8 +122,8 @@ over the whole window that a transient bench measures. Only then does the
 bench print its figures. The kick benches also require that every kick
 they measure happened: the sampling plate went from ground to vref and vref
 dipped. The state check, the kick analysis and the loop-gain computation
-are shared includes (benches/state.inc with shifters.inc, kicks.inc,
-tian.inc), and tests/test_benches.py holds their known answers on an ideal
+are shared includes (benches/state.inc with shifters.inc, kicks.inc with
+kick_loop.inc, tian.inc), and tests/test_benches.py holds their known answers on an ideal
 stand-in reference.
 
 .. list-table::
@@ -131,7 +139,15 @@ stand-in reference.
        periods; the switch turn-off step and vset's excursion
    * - stab
      - loop gain of the follower by double injection between out and inn,
-       with 22 pF and with the decap alone, both modes
+       with 22 pF and with the decap alone, both modes; then the Miller loop
+       (at Cm1's plate c1) and the TCFC loop (at Cm2's plate c2), each
+       broken with the others closed; phase margin at every unity crossing
+       and gain margin at every -180 deg crossing, the worst of each
+   * - mode_switch
+     - the speed pin changes with the ADC running: 10 MHz kicks from 1 us
+       after it rises and 1 MHz kicks from 10 us after it falls, each judged
+       against the static vref of the new mode; then kicks running through
+       each edge, with the dip and the settling of the kicks after the gap
    * - bgstab
      - loop gain of the bandgap at its probe, whole reference attached,
        both modes, trim codes 00000, 01111 and 10000
@@ -147,7 +163,11 @@ stand-in reference.
        and records the result under runs/
    * - noise, psrr
      - .noise at vref over 10 Hz to 20 kHz (an estimate, since ngspice has
-       no periodic noise analysis), and the supply rejection at 10 kHz
+       no periodic noise analysis), and the supply rejection at 10 kHz,
+       1 MHz and 10 MHz in both modes
+   * - supply_step
+     - vdd drops by 300 mV for 20 ns in each mode; vref's largest excursion
+       and the time after vdd is back until vref stays within 1 mV
    * - startup
      - vdd ramps from zero over 1 us or 100 us with a 50 ns maximum step;
        the time after the ramp until vref stays within 1 mV of its final

@@ -163,7 +163,9 @@ Slices over current
 vbp_cg disturbed by the kick
   The vbp_cg line follows node x through MP12's gate capacitance, which
   doubled the low-power kick tail (281 ns instead of 105 ns at tt). A 2 pF
-  cap_cmim holds vbp_cg to vdd.
+  cap_cmim holds vbp_cg. It sat on vdd at first; it now sits on vss, the
+  rail that MP12's source x follows through Cm2 (see the supply entry
+  below).
 
 Bias lines that moved apart on a mode change
   With every line fed by its own switched slices, vbp_tail reached its fast
@@ -185,12 +187,46 @@ vset pushed by the input pair on a mode change
   capacitance push about 90 fC into vset, which holds it only with 25 kOhm
   and 20 pF (0.5 us). The faster master moves that charge within 0.3 us of
   the edge, so vset is within 0.8 mV when the first kick comes 1 us later.
+  At ss_hot that was not enough: the charge still left vset 1.3 mV high
+  1.2 us after the edge and the first fast kicks took 75.2 ns
+  (mode_switch, schematic). CQ, a 33 fF cap_cmim from inp to fastb, now
+  takes the same charge back: fastb falls by 3.3 V as the tail rises, and
+  rises as it falls. vset moves -4.7 mV at the edge, is within 0.3 mV 0.8 us
+  later at tt, and switch_fast is 20.3, 21.8 and 18.0 ns at tt, ss_hot and
+  ff_hot (build/w_ms, schematic). The output still leaves its static value
+  by up to 104 to 142 mV about 170 ns after speed rises, while the bias
+  lines move, and is back within 1 mV 0.8 us after the edge; the kicks
+  start 1 us after it.
 
 vbp_tcfc taken to ground with vbp_cg
   With MP12R stacked on the MP11R diode, moving the vbp_cg capacitor to vss
   would have dragged vbp_tcfc with it and turned MP11 into a supply path.
   The vbp_cg stack now has its own copy of MP11 (MP11G) on its own slave, so
   vbp_tcfc stays referred to vdd.
+
+Supply ripple at the conversion clock
+  Supply rejection in fast mode is 64.3 dB at 10 kHz, 27.1 dB at 1 MHz
+  and 2.7 dB at 10 MHz; in low-power mode 51.5, 6.4 and -1.9 dB (psrr, tt,
+  schematic). Splitting the supply into one source per device group and
+  adding their answers at 10 MHz gives the paths: vref moves 0.96 V per
+  volt on MP9's source, 0.82 on MP11's, 0.85 on the bias generator's, 0.62
+  on the tail's and 0.15 on the output PMOS, and these cancel down to 0.73.
+  The bias lines and the tail and MP11 cancel to 0.09; what is left comes
+  through v1, which Cm1 holds to out above the crossover, so MP9 and the
+  output PMOS see the ripple between gate and source. Three changes were
+  tried on the netlist at tt (runs/2026-12-25_psrr_attempts): CCG on vss
+  instead of vdd (2.72 dB fast, -0.37 dB low power), 0.5 pF from v1 to vdd
+  (2.55 dB) and 0.3 pF from a to vss (2.63 dB). A fourth, Cm1 taken to the
+  cascode source mb instead of v1, gave 5.2 dB. At 10 MHz the loop gain is
+  about 1.2, so 20 dB needs the open-loop path from vdd to vref about 12 dB
+  smaller: an output stage whose gate drive is referred to vdd at 10 MHz,
+  which is a change of the architecture. CCG stays on vss, which gains
+  1.5 dB in low-power mode; the stretch row psrr_fast_10m stays open in
+  signoff/pending with 2.7 dB. In the supply_step bench at tt a 300 mV,
+  20 ns drop of vdd moves vref by 263 mV in fast mode, back within 1 mV
+  144 ns after vdd returns, and by 190 mV in low power (480 ns); with CCG
+  on vdd the same drop moved it by 367 and 440 mV (schematic, build/w_tt
+  and the same deck with CCG on vdd).
 
 Benches
 -------

@@ -222,7 +222,8 @@ point, and the cases below were simulated at the corner named.
      - One master sets vbn_sink (a full sink copy at 41 uA fast, 4.56 uA low
        power) and every PMOS bias line is fed by a slave of it, so all of
        stage 1 follows one gate voltage. The fast slices sit on a local
-       line, off vpp.
+       line, off vpp. A 33 fF capacitor from inp to fastb takes back the
+       charge that the input pair pushes into vset when its tail steps.
      - Bench mode_switch, both directions, every corner: rows switch_fast
        (kicks from 1 us after the rise, at most 60 ns against the fast
        static vref) and switch_lp (kicks from 10 us after the fall, at most
@@ -233,7 +234,12 @@ point, and the cases below were simulated at the corner named.
        vdd step reaches v2 through node x, held to out by Cm2, while vbp_cg
        was held to vdd.
      - medium-high
-     - Each bias line is referred to the rail that its device's source sees.
+     - Each bias line is referred to the rail that its device's source sees:
+       vbp_cg is now held to vss. The rejection at 10 MHz stays near 2.7
+       dB: the remaining path runs through v1, which Cm1 holds to out, and
+       three recorded attempts moved it by less than 0.2 dB. Reaching 20 dB
+       needs an output stage driven from a vdd-referred node, which stays
+       open in signoff/pending.
      - Bench psrr at 10 kHz, 1 MHz and 10 MHz in both modes, stretch row
        psrr_fast_10m; bench supply_step, recorded.
    * - R17
@@ -241,7 +247,11 @@ point, and the cases below were simulated at the corner named.
        an inner loop damped at 0.2 to 0.35, while stab broke only the outer
        loop and gave no gain margin.
      - medium-high
-     - The inner loop is damped, and every loop is shown.
+     - Every loop is shown. Broken one at a time, the Miller loop has the
+       least margin (51.8 deg and 16.5 dB at tt in fast mode) and the TCFC
+       loop 77 deg and 33 dB, so no damping was added before drawing; the
+       rows judge every corner, and the extracted buffer will be judged on
+       them again.
      - Bench stab breaks the outer, TCFC and Miller loops by double
        injection with the others closed, both modes; rows loop_pm and
        loop_gm at every corner; tests LoopGain.
