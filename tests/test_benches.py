@@ -104,6 +104,22 @@ class ModeSwitch(unittest.TestCase):
         self.assertAlmostEqual(fig["switch_lp_ns"], 2 * 51.5, delta=6)
 
 
+    def test_each_part_alone(self):
+        # part 1 runs the rise only, part 2 the fall only
+        _, rise = bench("mode_switch", "rise_only", fake_shift="3m", part=1)
+        _, fall = bench("mode_switch", "fall_only", fake_shift="3m", part=2)
+        self.assertAlmostEqual(rise["switch_fast_ns"], 51.5, delta=3)
+        self.assertNotIn("switch_lp_ns", rise)
+        self.assertAlmostEqual(fall["switch_lp_ns"], 52.5, delta=4)
+        self.assertNotIn("switch_fast_ns", fall)
+        self.assertAlmostEqual(fall["mode_shift_mv"], -3.0, delta=0.01)
+
+    def test_unknown_part(self):
+        output, fig = bench("mode_switch", "part_3", part=3)
+        self.assertEqual(fig, {})
+        self.assertIn("no figures", output)
+
+
 class Trim(unittest.TestCase):
     # untrimmed -8.2 mV, ideal 2.5 mV steps, low-power mode shifted by 0.6 mV
 
