@@ -12,7 +12,7 @@ CELLS := bandgap scaling biasgen buffer lvlshift decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main netlist schematics test unit signoff crossings trim-sweep clean
+.PHONY: all main netlist schematics test unit signoff crossings records trim-sweep clean
 
 all: main
 
@@ -57,6 +57,19 @@ crossings: netlist
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
 	$$command 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
 	cp build/crossings/spec/table.md build/crossings/spec/values.csv $$record/; \
+	exit $$status
+
+# benches with no row, at the five sign-off corners, outside CI: the supply
+# step, and the mode switch with kicks running through each edge
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+records: netlist
+	@record=runs/$$(date +%F)_records; mkdir -p $$record; \
+	one="signoff sim signoff/records/blaref.toml supply_step --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/step"; \
+	two="signoff sim signoff/records/blaref.toml mode_switch --at part=3,4 --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/through"; \
+	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	{ $$one; s1=$$?; $$two; s2=$$?; exit $$((s1 + s2)); } 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
+	cp build/records/step/spec/values.csv $$record/values_step.csv; \
+	cp build/records/through/spec/values.csv $$record/values_through.csv; \
 	exit $$status
 
 # The trim bench in CI searches from the DAC's elements. This runs the full

@@ -55,11 +55,16 @@ let through_down_low = 0
 let shifters_runs = 0
 let want_up = 0
 let want_down = 0
+let want_through_up = 0
+let want_through_down = 0
 
 * static points of both modes, pin held
 op
-let const.want_up = (abs(v(part_flag)) lt 0.5) | (abs(v(part_flag) - 1) lt 0.5)
-let const.want_down = (abs(v(part_flag)) lt 0.5) | (abs(v(part_flag) - 2) lt 0.5)
+let all_parts = abs(v(part_flag)) lt 0.5
+let const.want_up = all_parts | (abs(v(part_flag) - 1) lt 0.5)
+let const.want_down = all_parts | (abs(v(part_flag) - 2) lt 0.5)
+let const.want_through_up = all_parts | (abs(v(part_flag) - 3) lt 0.5)
+let const.want_through_down = all_parts | (abs(v(part_flag) - 4) lt 0.5)
 let st_vref = v(vref)
 let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
@@ -83,8 +88,9 @@ if state_ok
 end
 
 * the transients run only from two static points that passed their checks;
-* part 1 runs the rise, part 2 the fall, part 0 both (signoff runs the two
-* parts side by side, one for each row)
+* part 1 runs the rise with its gap, part 2 the fall with its gap (the two
+* rows, run side by side), parts 3 and 4 the rise and the fall with kicks
+* running through the edge (recorded by make records), part 0 all four
 if (st_fast gt 0) & (st_lp gt 0)
 
 if want_up
@@ -115,7 +121,9 @@ let after = time ge tsw
 let const.up_low = st_fast - vecmin(v(vref) + 10*(1 - after))
 let const.up_high = vecmax(v(vref)*after) - st_fast
 
+end
 
+if want_through_up
 * Low power to fast with 10 MHz kicks from the moment the pin rises: how far
 * vref falls while the bias lines move, and the ten kicks from 2 us on
 let const.tper = 100n
@@ -125,6 +133,7 @@ let const.tstep = 0.2n
 let const.tstart = tsw + 2u
 let const.tstop = tstart + nkick*tper
 alterparam speed = 0
+alterparam tswitch = 0.2u
 alterparam kstart = 0.2u
 alterparam kper = 100n
 reset
@@ -171,7 +180,9 @@ let after = time ge tsw
 let const.down_low = st_lp - vecmin(v(vref) + 10*(1 - after))
 let const.down_high = vecmax(v(vref)*after) - st_lp
 
+end
 
+if want_through_down
 * Fast to low power with 1 MHz kicks from the moment the pin falls: the
 * kicks from 10 us on
 let const.tper = 1u
@@ -181,6 +192,7 @@ let const.tstep = 2n
 let const.tstart = tsw + 10u
 let const.tstop = tstart + nkick*tper
 alterparam speed = 1
+alterparam tswitch = 0.2u
 alterparam kstart = 0.2u
 alterparam kper = 1u
 reset
@@ -201,32 +213,46 @@ end
 
 end
 
-let runs_wanted = 2*want_up + 2*want_down
+let runs_wanted = want_up + want_down + want_through_up + want_through_down
 if (st_fast gt 0) & (st_lp gt 0) & (shifters_runs eq runs_wanted) & (runs_wanted gt 0)
   let mode_shift_mv = (st_fast - st_lp)*1e3
   print mode_shift_mv
   if want_up
-    if (up_seen eq up_wanted) & (through_seen eq through_wanted)
+    if up_seen eq up_wanted
       let switch_fast_ns = up_settle*1e9
-      let through_settle_ns = through_settle*1e9
       let up_low_mv = up_low*1e3
       let up_high_mv = up_high*1e3
-      let through_low_mv = through_low*1e3
-      print switch_fast_ns through_settle_ns up_low_mv up_high_mv through_low_mv
+      print switch_fast_ns up_low_mv up_high_mv
     else
       echo "no figures of the rise: a kick was not seen"
     end
   end
   if want_down
-    if (down_seen eq down_wanted) & (through_down_seen eq through_down_wanted)
+    if down_seen eq down_wanted
       let switch_lp_ns = down_settle*1e9
-      let through_down_settle_ns = through_down_settle*1e9
       let down_low_mv = down_low*1e3
       let down_high_mv = down_high*1e3
-      let through_down_low_mv = through_down_low*1e3
-      print switch_lp_ns through_down_settle_ns down_low_mv down_high_mv through_down_low_mv
+      print switch_lp_ns down_low_mv down_high_mv
     else
       echo "no figures of the fall: a kick was not seen"
+    end
+  end
+  if want_through_up
+    if through_seen eq through_wanted
+      let through_settle_ns = through_settle*1e9
+      let through_low_mv = through_low*1e3
+      print through_settle_ns through_low_mv
+    else
+      echo "no figures of the rise with kicks through it: a kick was not seen"
+    end
+  end
+  if want_through_down
+    if through_down_seen eq through_down_wanted
+      let through_down_settle_ns = through_down_settle*1e9
+      let through_down_low_mv = through_down_low*1e3
+      print through_down_settle_ns through_down_low_mv
+    else
+      echo "no figures of the fall with kicks through it: a kick was not seen"
     end
   end
 else

@@ -144,10 +144,12 @@ stand-in reference.
        broken with the others closed; phase margin at every unity crossing
        and gain margin at every -180 deg crossing, the worst of each
    * - mode_switch
-     - the speed pin changes with the ADC running: 10 MHz kicks from 1 us
-       after it rises and 1 MHz kicks from 10 us after it falls, each judged
-       against the static vref of the new mode; then kicks running through
-       each edge, with the dip and the settling of the kicks after the gap
+     - the speed pin changes with the ADC running, in four parts: 10 MHz
+       kicks from 1 us after it rises (part 1) and 1 MHz kicks from 10 us
+       after it falls (part 2), each judged against the static vref of the
+       new mode; kicks running through the rise (part 3) and the fall
+       (part 4), with the dip and the settling of the kicks after the gap.
+       The sign-off runs parts 1 and 2; ``make records`` runs parts 3 and 4
    * - bgstab
      - loop gain of the bandgap at its probe, whole reference attached,
        both modes, trim codes 00000, 01111 and 10000
@@ -167,7 +169,8 @@ stand-in reference.
        1 MHz and 10 MHz in both modes
    * - supply_step
      - vdd drops by 300 mV for 20 ns in each mode; vref's largest excursion
-       and the time after vdd is back until vref stays within 1 mV
+       and the time after vdd is back until vref stays within 1 mV (no
+       row; ``make records``)
    * - startup
      - vdd ramps from zero over 1 us or 100 us with a 50 ns maximum step;
        the time after the ramp until vref stays within 1 mV of its final

@@ -284,6 +284,17 @@ A stalled reference takes minutes to sweep
   trim, bgstab and stab now check the state at their first operating point
   and do not sweep a reference that is not running.
 
+Benches over their time
+  In the first crossings run, with eight ngspice runs on eight cores,
+  stab (10 operating points and AC sweeps since the loops are broken one
+  at a time) ran past its 5 minutes at four crossings, and mode_switch
+  (two operating points and four transients, 14 CPU minutes) past its 15
+  at six. stab now has 10 minutes. mode_switch runs in parts: part 1 the
+  rise with its 1 us gap (row switch_fast), part 2 the fall with its
+  10 us gap (row switch_lp), side by side, and parts 3 and 4 the kicks
+  running through each edge, which carry no row and are recorded by
+  ``make records`` with the supply step, outside CI.
+
 Latches not compared with their pins
   Only the trim bench compared the shifters' outputs with its code, and
   only t[4:0]. A transient operating point can leave a latch against its

@@ -105,17 +105,30 @@ class ModeSwitch(unittest.TestCase):
 
 
     def test_each_part_alone(self):
-        # part 1 runs the rise only, part 2 the fall only
+        # part 1 runs the rise with its gap only, part 2 the fall only
         _, rise = bench("mode_switch", "rise_only", fake_shift="3m", part=1)
         _, fall = bench("mode_switch", "fall_only", fake_shift="3m", part=2)
         self.assertAlmostEqual(rise["switch_fast_ns"], 51.5, delta=3)
         self.assertNotIn("switch_lp_ns", rise)
+        self.assertNotIn("through_settle_ns", rise)
         self.assertAlmostEqual(fall["switch_lp_ns"], 52.5, delta=4)
         self.assertNotIn("switch_fast_ns", fall)
+        self.assertNotIn("through_down_settle_ns", fall)
         self.assertAlmostEqual(fall["mode_shift_mv"], -3.0, delta=0.01)
 
+    def test_kicks_through_each_edge_alone(self):
+        # part 3 runs kicks through the rise only, part 4 through the fall
+        _, rise = bench("mode_switch", "through_rise", fake_shift="3m", part=3)
+        _, fall = bench("mode_switch", "through_fall", fake_shift="3m", part=4)
+        self.assertAlmostEqual(rise["through_settle_ns"], 51.5, delta=3)
+        self.assertNotIn("switch_fast_ns", rise)
+        self.assertNotIn("through_down_settle_ns", rise)
+        self.assertAlmostEqual(fall["through_down_settle_ns"], 52.5, delta=4)
+        self.assertNotIn("switch_lp_ns", fall)
+        self.assertNotIn("through_settle_ns", fall)
+
     def test_unknown_part(self):
-        output, fig = bench("mode_switch", "part_3", part=3)
+        output, fig = bench("mode_switch", "part_5", part=5)
         self.assertEqual(fig, {})
         self.assertIn("no figures", output)
 
