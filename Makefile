@@ -36,7 +36,7 @@ schematics:
 test: netlist unit signoff
 
 unit: netlist
-	cd tests && $(PYTHON) -m unittest -v 2>&1 | tee ../build/unit.log; test $${PIPESTATUS[0]} -eq 0
+	cd tests && $(PYTHON) run_classes.py 2>&1 | tee ../build/unit.log; test $${PIPESTATUS[0]} -eq 0
 
 signoff: netlist
 	@echo "== signoff/pending: rows and parts not met or not built yet"; cat signoff/pending
