@@ -77,7 +77,7 @@ records: netlist
 TRIM_CORNER ?= tt
 trim-sweep: netlist
 	@folder=runs/$$(date +%Y-%m-%d)_trim_sweep_$(TRIM_CORNER); mkdir -p $$folder; \
-	command="signoff sim signoff/blaref.toml trim --corner $(TRIM_CORNER) --at trim_sweep=1 -j 2 --out build/trim_sweep"; \
+	command="signoff sim signoff/blaref.toml trim --corner $(TRIM_CORNER) --at trim_sweep=1 -j $(JOBS) --out build/trim_sweep"; \
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$folder/command.txt; \
 	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \
 	cp build/trim_sweep/spec/table.md build/trim_sweep/spec/values.csv $$folder/; \

@@ -12,6 +12,12 @@ xhold ck_ref ck_refb ck_gnd ck_gndb 0 adc_hold on=1
 * trim_sweep=1 simulates all 32 codes in both modes (make trim-sweep)
 vsweep sweep_flag 0 {trim_sweep}
 
+* Every code starts from nothing. Newton starts from the running state
+* (vbg, the core's ve, vset and vref near their nominal values), which it
+* reached through gmin stepping where stepping the supplies stalled in the
+* bandgap at some codes and samples.
+.nodeset v(xref.xcore.vbg)=1.035 v(xref.xcore.xbg.ve)=0.383 v(xref.xcore.vset)=1.0 v(vref)=1.0
+
 .control
 * Results and the search state live in the const plot, since every
 * operating point opens a new plot. Codes sit in signed order, slot =

@@ -149,6 +149,10 @@ MP8B out of saturation at ff_hot
   nine slices stayed on while the netlist kept two. Since the mode-switch
   repair the diode carries a slave of vbn_sink plus a fixed 1.0 uA, 7.8 uA
   fast and 1.8 uA low power (4.4:1), and the schematic footnote says so.
+  At the crossings MP7B keeps 0.094 V above its saturation voltage (vdss
+  of the model) in low-power mode at ss_cold_hv and 0.11 V in fast mode;
+  MP8B keeps 0.099 V at ff_hot_lv in low-power mode (operating points of
+  the crossings run's psrr decks, schematic).
 
 Mode shift
   With 720 um2 sinks the offset shift between modes was 0.16 mV sigma,
@@ -319,6 +323,27 @@ Latches not compared with their pins
   runs/COMPARE) on the ten samples at tt.
 
 COMPARE_TABLE
+
+Cold starts that did not converge
+  The trim bench starts every code from nothing. In the first sign-off run
+  after the bias repairs three of its 30 runs were void: at one code (8 or
+  31, fast mode) Newton, gmin and source stepping stalled and the transient
+  fallback stopped on a time step too small, once at node speed and once in
+  a bandgap npn. Elsewhere the fallback ended on a wrong state (at tt
+  sample 1, code 16, vref at 1.000 V instead of 0.960 V, a trim latch
+  against its pin), which the state check refused. Two causes: the speed
+  pin's source carried both the step of mode_switch and the DC value that
+  trim sets with alter, and the fallback stepped every supply at once. The
+  pin is now a DC source with the step in series (benches/pins.spice), and
+  the fallback ramps the supplies over 100 us, as the startup bench does;
+  the failing case (tt sample 10, code 8, fast mode) then ends at 1.0197 V.
+  With the ramp one case still failed (tt sample 1, code 1, fast mode,
+  in a bandgap npn). The trim bench now gives Newton the running state as
+  a nodeset (vbg, ve, vset, vref near nominal), and both cases converge by
+  gmin stepping (1.0025 V and 1.0197 V).
+  rshunt=1e13 in the sign-off's spice options (0.1 pA per volt from every
+  node, below a junction's leakage) lets gmin stepping converge at most of
+  the cold corners' operating points, which reached the fallback before.
 
 Transient fallbacks left
   TRANSIENT_LIST

@@ -36,22 +36,27 @@ def every_bench(case_name):
         return dict(zip(BENCHES, pool.map(lambda name: held(case_name, name), BENCHES)))
 
 
+def check_refused(case, runs):
+    for name, figures in BENCHES.items():
+        with case.subTest(bench=name):
+            output, found = runs[name]
+            case.assertIn("state check failed", output, f"{name} printed no refusal")
+            for figure in figures:
+                case.assertNotIn(figure, found, f"{name} printed {figure}")
+
+
 class ZeroState(unittest.TestCase):
 
-    def check_refused(self, runs):
-        for name, figures in BENCHES.items():
-            with self.subTest(bench=name):
-                output, found = runs[name]
-                self.assertIn("state check failed", output, f"{name} printed no refusal")
-                for figure in figures:
-                    self.assertNotIn(figure, found, f"{name} printed {figure}")
-
     def test_every_bench_refuses(self):
-        self.check_refused(every_bench("zero_state"))
+        check_refused(self, every_bench("zero_state"))
+
+
+class ShifterStuck(unittest.TestCase):
+    # a class of its own, so that it runs beside ZeroState
 
     def test_shifter_against_its_pin(self):
         runs = every_bench("shifter_stuck")
-        self.check_refused(runs)
+        check_refused(self, runs)
         for name in BENCHES:
             with self.subTest(bench=name):
                 self.assertIn("do not follow trim[0]", runs[name][0])
