@@ -17,8 +17,8 @@ mode (10 MHz conversions, settling to 1 mV within 60 ns) or low-power mode
   vdd --+-------------+------------------+-------------------+
         |             |                  |                   |
     [bandgap] --vpp--> [biasgen] ==bias==> [buffer]           |
-    npn pair input,    PTAT in, speed     TCFC, three stages |
-    start-up           slices 9:1         inp     out ------+-----> vref (to the ADC)
+    npn pair input,    one master, 9:1    TCFC, three stages |
+    start-up           with speed; slaves inp     out ------+-----> vref (to the ADC)
         |                                  ^      inn <-----+
         +---vpz---> [scaling] ---vset------+                 |
                     I_Z into R_out,                       [decap]
@@ -69,8 +69,10 @@ fallback, which signoff notes; their state checks passed.
 | command | what it does |
 |---|---|
 | `make` | the main job: the whole reference at typical, fast mode with 10 MHz kicks (settling and supply current), then its untrimmed vref |
-| `make test` | builds the netlists from the schematics, runs the project's own tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | builds the netlists from the schematics, runs the project's own tests (one class per process), then `signoff run` on every configuration in signoff/ |
 | `make trim-sweep` | the trim bench over all 32 codes in both modes, with the rows' mismatch samples at tt (`TRIM_CORNER=...` for another corner), recorded in a dated folder under runs/ |
+| `make crossings` | each block's shortest bench once at eight crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, sf and fs at both temperature ends, transistors against the passives' and bipolars' opposite corner), recorded under runs/ |
+| `make records` | the benches with no row at the five sign-off corners (the supply step, the mode switch with kicks running through each edge), recorded under runs/ |
 
 The sign-off tool `signoff` is needed: it is installed on the project's
 machines (`signoff help` describes it), and this project does not contain or
