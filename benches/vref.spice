@@ -10,10 +10,6 @@ xadc vref 0 ck_ref ck_refb ck_gnd ck_gndb adc_load
 xhold ck_ref ck_refb ck_gnd ck_gndb 0 adc_hold on=1
 
 
-* Newton starts from the running state (vbg, the core's ve, vset and vref
-* near their nominal values), so the operating point does not need the
-* transient fallback
-.nodeset v(xref.xcore.vbg)=1.035 v(xref.xcore.xbg.ve)=0.383 v(xref.xcore.vset)=1.0 v(vref)=1.0
 .control
 op
 set st_core = xref.xcore

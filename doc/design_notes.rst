@@ -315,14 +315,16 @@ Latches not compared with their pins
   sign-off run. The elements' currents add on R_out, so code 0 and the five
   single bits in both modes predict every code. The bench now simulates
   those 12 points, then the predicted code, then the neighbours of the best
-  code so far until the best code has both neighbours simulated. It needs
-  12 to 16 points, 1.0 minute a sample at tt. Each of the 31 steps is one
-  of five sums of element steps (0 to 1, 1 to 2, 3 to 4, 7 to 8 and -1 to
-  0), so the steps and the window come from the element runs. The table
-  below compares the search with the full sweep (``make trim-sweep``,
-  runs/COMPARE) on the ten samples at tt.
-
-COMPARE_TABLE
+  code so far until the best code has both neighbours simulated: 12 to 16
+  points. Each of the 31 steps is one of five sums of element steps (0 to
+  1, 1 to 2, 3 to 4, 7 to 8 and -1 to 0), so the steps and the window come
+  from the element runs. In the sign-off run of runs/2026-12-25_repairs the
+  30 trim runs took 68 CPU minutes (at most 4.2 minutes each, eight runs
+  sharing eight cores), against 123 before. The comparison of the chosen
+  codes with the full 32-code sweep (``make trim-sweep``) is not made yet:
+  the one sweep run timed out at 10 minutes a sample while the crossings
+  ran beside it (runs/2026-12-25_trim_sweep_tt_timed_out), and it was not
+  repeated.
 
 Cold starts that did not converge
   The trim bench starts every code from nothing. In the first sign-off run

@@ -263,13 +263,18 @@ point, and the cases below were simulated at the corner named.
      - Every node has a DC path, and every bench's state check compares the
        shifter outputs with the pins.
      - Test case with one level shifter held against its pin, refused by
-       every bench; the sign-off notes on transient fallbacks.
+       every bench; the sign-off notes on transient fallbacks, of which
+       some remain (signoff/pending, op_fallbacks; design notes, "Cold
+       starts that did not converge").
    * - R19
      - CI took 20 minutes, 110 of its 150 CPU minutes in trim (64 operating
        points a sample).
      - low
      - A trim search from code 0 and each element, then the predicted code
-       and its neighbours; the full sweep stays as a recorded make target.
+       and its neighbours (68 CPU minutes for the 30 runs instead of 123);
+       the full sweep stays as a make target. The new benches and loops
+       brought the whole run back to about 34 minutes, which stays open in
+       signoff/pending (ci_time), as does the comparison with the sweep.
      - CI time and the bench times printed by CI.
    * - R20
      - The notes said three of nine vbp_casc slices stay on in low-power
