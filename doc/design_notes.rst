@@ -342,13 +342,24 @@ Cold starts that did not converge
   With the ramp one case still failed (tt sample 1, code 1, fast mode,
   in a bandgap npn). The trim bench now gives Newton the running state as
   a nodeset (vbg, ve, vset, vref near nominal), and both cases converge by
-  gmin stepping (1.0025 V and 1.0197 V).
+  gmin stepping (1.0025 V and 1.0197 V). The same nodeset in vref and tc
+  made vref's tt sample 23 fail in the fallback (a bandgap npn again), where
+  the plain cold start had converged, so those two benches start cold.
   rshunt=1e13 in the sign-off's spice options (0.1 pA per volt from every
   node, below a junction's leakage) lets gmin stepping converge at most of
   the cold corners' operating points, which reached the fallback before.
 
 Transient fallbacks left
-  TRANSIENT_LIST
+  In the sign-off run of commit 396d199 (runs/2026-12-25_repairs) signoff
+  noted the transient fallback in vref (the four outer corners and tt
+  sample 40),
+  trim (ss_cold samples and one at ff_hot), tc (three tt samples) and
+  bgstab (ss_cold); tc's sample 19, which only the stretch row tc_mismatch
+  uses, did not converge at all. Each of the others passed its state
+  check after the fallback, the level shifters against their pins
+  included, so its figures come from the running state. The cause is the
+  cold start of the whole reference at these mismatch draws and corners;
+  it is listed in signoff/pending (op_fallbacks) until it is removed.
 
 Open deviations from the plan
 -----------------------------

@@ -28,41 +28,66 @@ mode (10 MHz conversions, settling to 1 mV within 60 ns) or low-power mode
 
 ## Results
 
-All figures below come from the schematics (no layout is drawn yet), from
-the sign-off run recorded in runs/2026-12-25_first_reference, which `make
-test` repeats. Its last line is `SIGNOFF OPEN`: every row is met at every
-corner it names except model_agree, whose real-number model is not built
-yet and stands in signoff/pending. A range is the spread over mismatch
-samples or supply ramps.
+All figures below come from the schematics (no layout is drawn yet). The
+table's figures are from the sign-off benches of commit 107d60f
+(runs/2026-12-25_repairs/figures_107d60f.txt: top_fast, top_lp, stab and
+vref; that run stopped in trim). The whole sign-off run of commit 396d199,
+the same circuit (runs/2026-12-25_repairs/ci_396d199.txt), met 24 of its 26
+rows at every corner; the two left were model_agree, whose real-number model
+is not built yet (signoff/pending), and vref_untrimmed, where two runs at
+the ff corners ran past the bench's 2 minutes in ngspice's transient
+fallback; the bench now has 10. `make test` repeats the run; only its last
+line `SIGNOFF PASS` would be a sign-off, and with model_agree open the best
+it can end is `SIGNOFF OPEN`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| fast_settle, settling to 1 mV, fast mode (ns) | <= 60 | 20.2 | 23.0 | 22.0 | 18.4 | 18.4 |
-| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 110 | 132 | 125 | 85 | 96 |
-| pm_fast, phase margin with 22 pF (deg) | >= 45 | 68.9 | 68.0 | 68.6 | 68.8 | 69.6 |
-| pm_lp (deg) | >= 45 | 67.6 | 66.8 | 66.6 | 68.8 | 68.7 |
-| vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 0.9996 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
-| vref_sigma, 40 samples (mV) | <= 6 | 1.99 | | | | |
-| vref_trimmed, 10 samples (mV) | +-1.5 | -1.20 to 1.09 | -1.26 to 1.21 | | | -0.87 to 1.23 |
-| trim_window, step plus mode shift (mV) | <= 3.0 | 2.52 to 2.75 | 2.53 to 2.77 | | | 2.51 to 2.75 |
-| tc, box, -40 to 85 C (ppm/C) | <= 50 | 6.0 | | | | |
-| noise, 10 Hz to 20 kHz, .noise estimate (uVrms) | <= 20 | 13.3 | | | | |
-| idd_fast (mA) | <= 1.1 | 0.729 | | | | |
-| idd_lp (mA) | <= 0.3 | 0.197 | | | | |
-| main_typ (ns) | <= 60 | 20.2 | | | | |
-| bg_pm, bandgap loop (deg) | >= 45 | 76.0 | 76.8 | 77.5 | 74.1 | 74.8 |
-| startup, after the ramp ends (us) | <= 200 | 0 to 4.8 | 0 to 4.8 | 0 to 6.1 | 0 to 3.5 | 0 to 4.4 |
-| npn_vce, largest (V) | <= 1.5 | 0.59 | 0.69 | 0.51 | 0.66 | 0.51 |
-| psrr at 10 kHz, stretch (dB) | >= 50 | 64.4 | 63.2 | 62.3 | 66.6 | 65.8 |
-| tc_mismatch, 20 samples, stretch (ppm/C) | <= 90 | 5.7 to 19.0 | | | | |
-| model_agree (%) | <= 15 | not built | | | | |
+| fast_settle, settling to 1 mV, fast mode (ns) | <= 60 | 20.3 | 24.1 | 21.9 | 19.2 | 18.1 |
+| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 96 | 118 | 100 | 139 | 80 |
+| pm_fast, phase margin with 22 pF (deg) | >= 45 | 69.0 | 67.9 | 68.7 | 68.7 | 69.6 |
+| pm_lp (deg) | >= 45 | 67.9 | 66.5 | 67.1 | 68.7 | 69.3 |
+| loop_pm, own: worst loop, both modes (deg) | >= 45 | 51.8 | 53.9 | 54.8 | 48.3 | 49.0 |
+| loop_gm, own: worst loop, both modes (dB) | >= 10 | 16.5 | 17.1 | 17.4 | 15.1 | 15.5 |
+| idd_fast (mA) | <= 1.1 | 0.804 | | | | |
+| idd_lp (mA) | <= 0.3 | 0.208 | | | | |
+| vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 1.0000 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
 
-The level shifter rows (output low without dvdd, during the ramp and after
-dvdd is lost, high with a 1, and its static current) are met at every
-corner; runs/2026-12-25_first_reference/table.md lists them. The run took
-20.6 minutes on 8 cores (164 CPU minutes, 123 of them in the trim bench).
-Some operating points at ss_cold converged only through ngspice's transient
-fallback, which signoff notes; their state checks passed.
+Each loop broken alone (stab, same run): the Miller loop has the least
+margin, 48.3 to 54.8 deg and 15.1 to 17.4 dB in fast mode, 51.3 to 56.7
+deg in low power; the TCFC loop 72.0 to 79.6 deg and 32.7 to 35.9 dB.
+The mode switch (mode_switch, schematic, build runs at tt, ss_hot and
+ff_hot before the bench was split, and at the eight crossings after it):
+kicks settle 18.0 to 24.1 ns from 1 us after speed rises and 80 to 155 ns
+from 10 us after it falls. Supply rejection at 10 kHz, 1 MHz and 10 MHz is
+64.3, 27.1 and 2.7 dB in fast mode and 51.5, 6.3 and -0.4 dB in low power
+at tt (psrr); at 10 MHz in fast mode it stays far from the own stretch
+row's 20 dB (1.5 to 4.2 dB over the corners in ci_396d199.txt), with three
+recorded attempts in runs/2026-12-25_psrr_attempts and the reason in the
+design notes ("Supply ripple at the conversion clock"). The planted
+start-up fault (the pull-up's gate on vdd, tests/faults/startup.patch) is
+caught by the startup row (ci_396d199.txt: faults passed).
+
+Against the first complete reference (runs/2026-12-25_first_reference):
+idd_fast rose from 0.73 to 0.80 mA at tt and to 1.05 mA at ff_hot (limit
+1.1), because the bias generator's master copies the whole 41 uA sink in
+fast mode and feeds four slaves, 81 uA in all (design notes, "Bias lines
+that moved apart on a mode change"); lp_settle at ff_cold rose from 85 to
+139 ns and fell from 110 to 96 ns at tt. The run of 396d199 took about 34
+minutes on 8 cores (4 for the own tests), over the 25 aimed at
+(signoff/pending, ci_time); its bench times are in bench_times_396d199.txt,
+trim (68 CPU minutes) and mode_switch (33) the longest.
+
+Crossings (runs/2026-12-25_crossings, schematic, eight corners: ss at
+3.6 V and -40 C, ff at 3.0 V and 85 C, sf and fs at both temperature ends,
+ss with bcs passives and bipolars, ff with wcs): every row met.
+fast_settle 18.6 to 23.5 ns, lp_settle 81 to 155 ns, pm_fast 67.9 to 69.6
+deg, pm_lp 66.6 to 69.3 deg, loop_pm 49.5 to 53.5 deg, loop_gm 15.3 to
+17.3 dB, switch_fast 18.5 to 24.1 ns, switch_lp 82 to 155 ns, idd_fast up
+to 1.034 mA (ff at 3.0 V and 85 C), startup within 4.3 us of the ramp's
+end, npn_vce at most 0.69 V, psrr at 10 kHz 62.7 to 65.8 dB. At the first
+try stab and mode_switch ran past their minutes with more ngspice runs
+than cores; they were repeated with more time and in parts (the record's
+command.txt).
 
 ## Use
 
