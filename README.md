@@ -50,7 +50,7 @@ it can end is `SIGNOFF OPEN`.
 | loop_gm, own: worst loop, both modes (dB) | >= 10 | 16.5 | 17.1 | 17.4 | 15.1 | 15.5 |
 | idd_fast (mA) | <= 1.1 | 0.804 | | | | |
 | idd_lp (mA) | <= 0.3 | 0.208 | | | | |
-| vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 1.0000 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
+| vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 0.9996 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
 
 Each loop broken alone (stab, same run): the Miller loop has the least
 margin, 48.3 to 54.8 deg and 15.1 to 17.4 dB in fast mode, 51.3 to 56.7
