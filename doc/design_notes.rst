@@ -337,14 +337,17 @@ Cold starts that did not converge
   pin's source carried both the step of mode_switch and the DC value that
   trim sets with alter, and the fallback stepped every supply at once. The
   pin is now a DC source with the step in series (benches/pins.spice), and
-  the fallback ramps the supplies over 100 us, as the startup bench does;
-  the failing case (tt sample 10, code 8, fast mode) then ends at 1.0197 V.
-  With the ramp one case still failed (tt sample 1, code 1, fast mode,
+  a 100 us supply ramp in the fallback, as the startup bench has, took the
+  failing case (tt sample 10, code 8, fast mode) to 1.0197 V. With the ramp
+  one case still failed (tt sample 1, code 1, fast mode,
   in a bandgap npn). The trim bench now gives Newton the running state as
   a nodeset (vbg, ve, vset, vref near nominal), and both cases converge by
   gmin stepping (1.0025 V and 1.0197 V). The same nodeset in vref and tc
   made vref's tt sample 23 fail in the fallback (a bandgap npn again), where
-  the plain cold start had converged, so those two benches start cold.
+  the plain cold start had converged, so those two benches start cold. The
+  supply ramp in the fallback then made vref at ff_cold and ff_hot fail in
+  the same npn; without the ramp (and with rshunt) all 45 vref runs
+  converge, so the fallback steps the supplies again.
   rshunt=1e13 in the sign-off's spice options (0.1 pA per volt from every
   node, below a junction's leakage) lets gmin stepping converge at most of
   the cold corners' operating points, which reached the fallback before.

@@ -36,7 +36,9 @@ the same circuit (runs/2026-12-25_repairs/ci_396d199.txt), met 24 of its 26
 rows at every corner; the two left were model_agree, whose real-number model
 is not built yet (signoff/pending), and vref_untrimmed, where two runs at
 the ff corners ran past the bench's 2 minutes in ngspice's transient
-fallback; the bench now has 10. `make test` repeats the run; only its last
+fallback; the bench now has 10, and the fallback steps the supplies at
+once again, with which all 45 vref runs converge (design notes, "Cold
+starts that did not converge"). `make test` repeats the run; only its last
 line `SIGNOFF PASS` would be a sign-off, and with model_agree open the best
 it can end is `SIGNOFF OPEN`.
 
