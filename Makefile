@@ -12,7 +12,7 @@ CELLS := bandgap scaling biasgen buffer lvlshift decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main netlist schematics test unit signoff crossings records trim-sweep clean
+.PHONY: all main netlist schematics nodeset test unit signoff crossings records trim-sweep clean
 
 all: main
 
@@ -32,6 +32,13 @@ build/netlist/%.spice: xschem/%.sch
 # decap.sch is drawn by hand, the other schematics are typed out by xschem/gen
 schematics:
 	for cell in bandgap buffer biasgen scaling lvlshift; do $(PYTHON) xschem/gen/$$cell.py || exit 1; done
+
+# The starting guess of every whole-reference operating point, from cold
+# starts at the three supplies (tt, ss_cold, ff_cold); the two files it
+# writes are committed and say so. Run it after a change to a cell.
+nodeset: netlist
+	signoff sim signoff/nodeset/blaref.toml nodeset --corner tt,ss_cold,ff_cold --samples 0 -j 3 --out build/nodeset
+	$(PYTHON) scripts/nodeset.py build/nodeset/spec/nodeset spice
 
 test: netlist unit signoff
 

@@ -3,11 +3,14 @@
 .include $ROOT/benches/adc_load.spice
 .include $ROOT/benches/pins.spice
 .param speed=1 trimcode=0
+.include $ROOT/spice/nodeset.inc
 
 vvdd vdd 0 {vdd}
 xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref blaref
 xadc vref 0 ck_ref ck_refb ck_gnd ck_gndb adc_load
 xhold ck_ref ck_refb ck_gnd ck_gndb 0 adc_hold on=1
+* the hold keeps the sampling capacitor on vref: its plate starts there
+.nodeset v(xadc.top)=1
 
 * shunt injection on the driven side of the bandgap's 0 V loop probe
 iinj 0 xref.xcore.xbg.lp_b dc 0 ac 0

@@ -4,6 +4,7 @@
 .include $ROOT/benches/pins.spice
 .param speed=1 trimcode=0 tswitch=1
 .param kstart=1 kper=100n part=0
+.include $ROOT/spice/nodeset.inc
 
 * the part to run, read back at the first operating point
 vpart part_flag 0 {part}

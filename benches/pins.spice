@@ -11,7 +11,7 @@ vdvdd dvdd 0 {dvdd}
 
 * pins through 1 kOhm from the logic domain
 * the speed pin toggles at tswitch, which lies beyond every run but
-* mode_switch: a DC source, which trim sets with alter, and a step in series
+* mode_switch: a DC source set by the speed param, and a step in series
 vspeed speed_dc 0 {speed*dvdd}
 vspeedstep speed_drive speed_dc pwl(0 0 {tswitch} 0 {tswitch+2n} {(1-2*speed)*dvdd})
 vtrim4 trim4_drive 0 {bit4*dvdd}

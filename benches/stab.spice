@@ -3,6 +3,7 @@
 .include $ROOT/benches/adc_load.spice
 .include $ROOT/benches/pins.spice
 .param speed=1 trimcode=0 adc_on=1
+.include $ROOT/spice/nodeset_open.inc
 
 vvdd vdd 0 {vdd}
 xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref inn c1 v1 c2 x blaref_open

@@ -3,6 +3,7 @@
 .include $ROOT/benches/adc_load.spice
 .include $ROOT/benches/pins.spice
 .param speed=1 trimcode=0
+.include $ROOT/spice/nodeset.inc
 
 vvdd vdd 0 {vdd}
 xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref blaref

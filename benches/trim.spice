@@ -8,15 +8,16 @@ vvdd vdd 0 {vdd}
 xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref blaref
 xadc vref 0 ck_ref ck_refb ck_gnd ck_gndb adc_load
 xhold ck_ref ck_refb ck_gnd ck_gndb 0 adc_hold on=1
+* the hold keeps the sampling capacitor on vref: its plate starts there
+.nodeset v(xadc.top)=1
 
 * trim_sweep=1 simulates all 32 codes in both modes (make trim-sweep)
 vsweep sweep_flag 0 {trim_sweep}
 
-* Every code starts from nothing. Newton starts from the running state
-* (vbg, the core's ve, vset and vref near their nominal values), which it
-* reached through gmin stepping where stepping the supplies stalled in the
-* bandgap at some codes and samples.
-.nodeset v(xref.xcore.vbg)=1.035 v(xref.xcore.xbg.ve)=0.383 v(xref.xcore.vset)=1.0 v(vref)=1.0
+* Every code and mode is its own operating point. Newton starts from the
+* generated guess, which follows the speed and trim params, so each point
+* is set by alterparam and reset.
+.include $ROOT/spice/nodeset.inc
 
 .control
 * Results and the search state live in the const plot, since every
@@ -27,7 +28,6 @@ let vlow = vector(32)*0 + 1e9
 let slots = vector(32)
 let wanted = vector(32)*0
 let done = vector(32)*0
-let bits = vector(5)
 let good = 0
 let points = 0
 let first_ok = 0
@@ -41,11 +41,9 @@ let code = 0
 let predicted = 0
 let lower = 0
 let upper = 0
-let dvdd_v = 0
 set st_core = xref.xcore
 
 op
-let const.dvdd_v = v(dvdd)
 let const.sweep = v(sweep_flag) gt 0.5
 
 * a reference that is not running at code 0 is not searched at all
@@ -76,18 +74,10 @@ while busy & (rounds lt 80)
     let const.slot = vecmin(slots + 100*(open eq 0))
     let const.signed = slot - 16
     let const.code = signed + 32*(signed lt 0)
-    let const.bits[0] = code - 2*floor(code/2)
-    let const.bits[1] = floor(code/2) - 2*floor(code/4)
-    let const.bits[2] = floor(code/4) - 2*floor(code/8)
-    let const.bits[3] = floor(code/8) - 2*floor(code/16)
-    let const.bits[4] = floor(code/16)
-    alter vtrim0 dc = bits[0]*dvdd_v
-    alter vtrim1 dc = bits[1]*dvdd_v
-    alter vtrim2 dc = bits[2]*dvdd_v
-    alter vtrim3 dc = bits[3]*dvdd_v
-    alter vtrim4 dc = bits[4]*dvdd_v
+    alterparam trimcode = $&code
     foreach mode 1 0
-      alter vspeed dc = $mode*dvdd_v
+      alterparam speed = $mode
+      reset
       op
       let const.points = points + 1
 

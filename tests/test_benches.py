@@ -14,6 +14,8 @@ import deckrun
 ROOT = deckrun.ROOT
 OUT = ROOT / "build/tests"
 FAKE = "tests/cases/fake_reference.spice"
+NO_GUESS = {"spice/nodeset.inc": "tests/cases/no_guess.inc",
+            "spice/nodeset_open.inc": "tests/cases/no_guess.inc"}
 CELLS = [ROOT / "build/netlist/decap.spice"]
 BOLTZMANN = 1.380649e-23
 
@@ -26,7 +28,7 @@ def ve_nominal():
 def bench(name, case, swap=FAKE, **params):
     params.setdefault("fake_ve", ve_nominal())
     output, found = deckrun.run(ROOT / f"benches/{name}.spice", OUT / f"{name}_{case}",
-                                cells=CELLS, swap={"spice/blaref.spice": swap},
+                                cells=CELLS, swap={"spice/blaref.spice": swap, **NO_GUESS},
                                 params=params)
     return output, {key: values[-1] for key, values in found.items()}
 
@@ -293,7 +295,7 @@ class StateCheck(unittest.TestCase):
             with self.subTest(bench=name):
                 output, found = deckrun.run(ROOT / f"benches/{name}.spice", OUT / f"{name}_stuck",
                                             cells=CELLS, params={"fake_ve": ve_nominal()},
-                                            swap={"spice/blaref.spice": FAKE,
+                                            swap={"spice/blaref.spice": FAKE, **NO_GUESS,
                                                   "benches/adc_load.spice": str(case.relative_to(ROOT))})
                 self.assertNotIn("settle_ns", found)
                 self.assertIn("state check failed: kick", output)
