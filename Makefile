@@ -88,7 +88,7 @@ trim-sweep: netlist
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$folder/command.txt; \
 	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \
 	cp build/trim_sweep/spec/table.md build/trim_sweep/spec/values.csv $$folder/; \
-	grep -H ' = ' build/trim_sweep/spec/trim/*/run.log | sed 's|^build/trim_sweep/spec/trim/||' >$$folder/figures.txt; \
+	grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/trim_sweep/spec/trim/*/run.log | sed 's|^build/trim_sweep/spec/trim/||' >$$folder/figures.txt; \
 	exit $$status
 
 clean:
