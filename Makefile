@@ -67,16 +67,18 @@ crossings: netlist
 	exit $$status
 
 # benches with no row, at the five sign-off corners, outside CI: the supply
-# step, and the mode switch with kicks running through each edge
+# step, and the mode switch with kicks running through each edge; each
+# run's figures are kept, since there is no row to tabulate them
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 records: netlist
 	@record=runs/$$(date +%F)_records; mkdir -p $$record; \
 	one="signoff sim signoff/records/blaref.toml supply_step --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/step"; \
-	two="signoff sim signoff/records/blaref.toml mode_switch --at part=3,4 --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/through"; \
+	two="signoff sim signoff/records/blaref.toml mode_switch_through --at part=3,4 --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/through"; \
 	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
 	{ $$one; s1=$$?; $$two; s2=$$?; exit $$((s1 + s2)); } 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
-	cp build/records/step/spec/values.csv $$record/values_step.csv; \
-	cp build/records/through/spec/values.csv $$record/values_through.csv; \
+	for part in step through; do \
+	  grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/records/$$part/spec/*/*/run.log | sed "s|^build/records/$$part/spec/||" >$$record/figures_$$part.txt; \
+	done; \
 	exit $$status
 
 # The trim bench in CI searches from the DAC's elements. This runs the full

@@ -35,37 +35,34 @@ let twin = 0
 let tstep = 0
 let tstart = 0
 let tstop = 0
-let up_settle = 0
-let up_seen = 0
-let up_wanted = 1
-let up_low = 0
-let up_high = 0
-let down_settle = 0
-let down_seen = 0
-let down_wanted = 1
-let down_low = 0
-let down_high = 0
-let through_settle = 0
-let through_seen = 0
-let through_wanted = 1
-let through_low = 0
-let through_down_settle = 0
-let through_down_seen = 0
-let through_down_wanted = 1
-let through_down_low = 0
+let stp = 0
+let rise = 0
+let speed0 = 0
+let kstart = 0
+let tmin = 0
+* per part (index 1 to 4): whether it runs, whether the pin rises, the gap
+* from the edge to the first kick judged, and its results
+let part_want = vector(5)*0
+let part_rise = vector(5)*0
+let part_rise[1] = 1
+let part_rise[3] = 1
+let part_gap = vector(5)*0
+let part_gap[1] = 1u
+let part_gap[2] = 10u
+let part_gap[3] = 2u
+let part_gap[4] = 10u
+let part_settle = vector(5)*0
+let part_seen = vector(5)*0
+let part_wanted = vector(5)*0 + 1
+let part_low = vector(5)*0
+let part_high = vector(5)*0
 let shifters_runs = 0
-let want_up = 0
-let want_down = 0
-let want_through_up = 0
-let want_through_down = 0
 
 * static points of both modes, pin held
 op
 let all_parts = abs(v(part_flag)) lt 0.5
-let const.want_up = all_parts | (abs(v(part_flag) - 1) lt 0.5)
-let const.want_down = all_parts | (abs(v(part_flag) - 2) lt 0.5)
-let const.want_through_up = all_parts | (abs(v(part_flag) - 3) lt 0.5)
-let const.want_through_down = all_parts | (abs(v(part_flag) - 4) lt 0.5)
+let const.part_want = all_parts | (abs(v(part_flag) - vector(5)) lt 0.5)
+let const.part_want[0] = 0
 let st_vref = v(vref)
 let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
@@ -94,167 +91,75 @@ end
 * running through the edge (recorded by make records), part 0 all four
 if (st_fast gt 0) & (st_lp gt 0)
 
-if want_up
-* Low power to fast: 10 MHz kicks from 1 us after the pin rises, judged
-* against the fast static point
-let const.tper = 100n
-let const.tref = 75n
-let const.twin = 60n
-let const.tstep = 0.2n
-let const.tstart = tsw + 1u
+foreach part 1 2 3 4
+if part_want[$part]
+* Parts 1 and 3: low power to fast, 10 MHz kicks judged against the fast
+* static point; parts 2 and 4: fast to low power, 1 MHz kicks against the
+* low-power one. In parts 1 and 2 the kicks start at the end of the gap,
+* in 3 and 4 at the edge itself, so that they run through it.
+let const.rise = part_rise[$part]
+let const.speed0 = 1 - rise
+let const.tper = 100n*rise + 1u*(1 - rise)
+let const.tref = 0.75*tper
+let const.twin = 0.6*tper
+let const.tstep = tper/500
+let const.tmin = tstep/2
+let const.tstart = tsw + part_gap[$part]
 let const.tstop = tstart + nkick*tper
-alterparam speed = 0
-alterparam tswitch = 0.2u
-alterparam kstart = 1.2u
-alterparam kper = 100n
+let const.kstart = tstart*($part lt 3) + tsw*($part ge 3)
+let const.stp = st_fast*rise + st_lp*(1 - rise)
+let const.st_vref = stp
+let const.st_vset = st_fast_vset*rise + st_lp_vset*(1 - rise)
+alterparam speed = $&speed0
+alterparam tswitch = $&tsw
+alterparam kstart = $&kstart
+alterparam kper = $&tper
 reset
-tran 0.1n $&tstop 0 $&tstep
-let const.st_vref = st_fast
-let const.st_vset = st_fast_vset
+tran $&tmin $&tstop 0 $&tstep
 .include $ROOT/benches/kick_loop.inc
 let st_window = time ge tstart
 .include $ROOT/benches/shifters.inc
 let const.shifters_runs = shifters_runs + shifters_ok
-let const.up_settle = settle
-let const.up_seen = kicks_seen
-let const.up_wanted = kicks_wanted
+let const.part_settle[$part] = settle
+let const.part_seen[$part] = kicks_seen
+let const.part_wanted[$part] = kicks_wanted
 let after = time ge tsw
-let const.up_low = st_fast - vecmin(v(vref) + 10*(1 - after))
-let const.up_high = vecmax(v(vref)*after) - st_fast
-
+let const.part_low[$part] = stp - vecmin(v(vref) + 10*(1 - after))
+let const.part_high[$part] = vecmax(v(vref)*after) - stp
 end
-
-if want_through_up
-* Low power to fast with 10 MHz kicks from the moment the pin rises: how far
-* vref falls while the bias lines move, and the ten kicks from 2 us on
-let const.tper = 100n
-let const.tref = 75n
-let const.twin = 60n
-let const.tstep = 0.2n
-let const.tstart = tsw + 2u
-let const.tstop = tstart + nkick*tper
-alterparam speed = 0
-alterparam tswitch = 0.2u
-alterparam kstart = 0.2u
-alterparam kper = 100n
-reset
-tran 0.1n $&tstop 0 $&tstep
-let const.st_vref = st_fast
-let const.st_vset = st_fast_vset
-.include $ROOT/benches/kick_loop.inc
-let st_window = time ge tstart
-.include $ROOT/benches/shifters.inc
-let const.shifters_runs = shifters_runs + shifters_ok
-let const.through_settle = settle
-let const.through_seen = kicks_seen
-let const.through_wanted = kicks_wanted
-let after = time ge tsw
-let const.through_low = st_fast - vecmin(v(vref) + 10*(1 - after))
-
-end
-
-if want_down
-* Fast to low power: 1 MHz kicks from 10 us after the pin falls, judged
-* against the low-power static point
-let const.tper = 1u
-let const.tref = 750n
-let const.twin = 600n
-let const.tstep = 2n
-let const.tstart = tsw + 10u
-let const.tstop = tstart + nkick*tper
-alterparam speed = 1
-alterparam tswitch = 0.2u
-alterparam kstart = 10.2u
-alterparam kper = 1u
-reset
-tran 1n $&tstop 0 $&tstep
-let const.st_vref = st_lp
-let const.st_vset = st_lp_vset
-.include $ROOT/benches/kick_loop.inc
-let st_window = time ge tstart
-.include $ROOT/benches/shifters.inc
-let const.shifters_runs = shifters_runs + shifters_ok
-let const.down_settle = settle
-let const.down_seen = kicks_seen
-let const.down_wanted = kicks_wanted
-let after = time ge tsw
-let const.down_low = st_lp - vecmin(v(vref) + 10*(1 - after))
-let const.down_high = vecmax(v(vref)*after) - st_lp
-
-end
-
-if want_through_down
-* Fast to low power with 1 MHz kicks from the moment the pin falls: the
-* kicks from 10 us on
-let const.tper = 1u
-let const.tref = 750n
-let const.twin = 600n
-let const.tstep = 2n
-let const.tstart = tsw + 10u
-let const.tstop = tstart + nkick*tper
-alterparam speed = 1
-alterparam tswitch = 0.2u
-alterparam kstart = 0.2u
-alterparam kper = 1u
-reset
-tran 1n $&tstop 0 $&tstep
-let const.st_vref = st_lp
-let const.st_vset = st_lp_vset
-.include $ROOT/benches/kick_loop.inc
-let st_window = time ge tstart
-.include $ROOT/benches/shifters.inc
-let const.shifters_runs = shifters_runs + shifters_ok
-let const.through_down_settle = settle
-let const.through_down_seen = kicks_seen
-let const.through_down_wanted = kicks_wanted
-let after = time ge tsw
-let const.through_down_low = st_lp - vecmin(v(vref) + 10*(1 - after))
-
 end
 
 end
 
-let runs_wanted = want_up + want_down + want_through_up + want_through_down
+let runs_wanted = mean(part_want)*length(part_want)
 if (st_fast gt 0) & (st_lp gt 0) & (shifters_runs eq runs_wanted) & (runs_wanted gt 0)
   let mode_shift_mv = (st_fast - st_lp)*1e3
   print mode_shift_mv
-  if want_up
-    if up_seen eq up_wanted
-      let switch_fast_ns = up_settle*1e9
-      let up_low_mv = up_low*1e3
-      let up_high_mv = up_high*1e3
-      print switch_fast_ns up_low_mv up_high_mv
-    else
-      echo "no figures of the rise: a kick was not seen"
-    end
+  let missed = part_want & (part_seen ne part_wanted)
+  if part_want[1] & (missed[1] eq 0)
+    let switch_fast_ns = part_settle[1]*1e9
+    let up_low_mv = part_low[1]*1e3
+    let up_high_mv = part_high[1]*1e3
+    print switch_fast_ns up_low_mv up_high_mv
   end
-  if want_down
-    if down_seen eq down_wanted
-      let switch_lp_ns = down_settle*1e9
-      let down_low_mv = down_low*1e3
-      let down_high_mv = down_high*1e3
-      print switch_lp_ns down_low_mv down_high_mv
-    else
-      echo "no figures of the fall: a kick was not seen"
-    end
+  if part_want[2] & (missed[2] eq 0)
+    let switch_lp_ns = part_settle[2]*1e9
+    let down_low_mv = part_low[2]*1e3
+    let down_high_mv = part_high[2]*1e3
+    print switch_lp_ns down_low_mv down_high_mv
   end
-  if want_through_up
-    if through_seen eq through_wanted
-      let through_settle_ns = through_settle*1e9
-      let through_low_mv = through_low*1e3
-      print through_settle_ns through_low_mv
-    else
-      echo "no figures of the rise with kicks through it: a kick was not seen"
-    end
+  if part_want[3] & (missed[3] eq 0)
+    let through_settle_ns = part_settle[3]*1e9
+    let through_low_mv = part_low[3]*1e3
+    print through_settle_ns through_low_mv
   end
-  if want_through_down
-    if through_down_seen eq through_down_wanted
-      let through_down_settle_ns = through_down_settle*1e9
-      let through_down_low_mv = through_down_low*1e3
-      print through_down_settle_ns through_down_low_mv
-    else
-      echo "no figures of the fall with kicks through it: a kick was not seen"
-    end
+  if part_want[4] & (missed[4] eq 0)
+    let through_down_settle_ns = part_settle[4]*1e9
+    let through_down_low_mv = part_low[4]*1e3
+    print through_down_settle_ns through_down_low_mv
+  end
+  if vecmax(missed) gt 0
+    echo "no figures of a part: a kick was not seen"
   end
 else
   echo "no figures: a static point failed its state check or a level shifter left its pin"

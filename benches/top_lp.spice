@@ -19,9 +19,20 @@ let nkick = 12
 let nlast = 4
 let tstop = tstart + nkick*tper
 let tstep = 2n
-save v(vref) v(xadc.top) v(xref.xcore.vset) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) i(vvdd)
-save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
-tran 1n $&tstop 0 $&tstep
+
+* a reference that is not running gets no transient
+op
+set st_core = xref.xcore
+let st_window = 1
+let st_vref = v(vref)
+let st_vbg = v(xref.xcore.vbg)
+let st_ve = v(xref.xcore.xbg.ve)
+.include $ROOT/benches/state.inc
+if state_ok
+  save v(vref) v(xadc.top) v(xref.xcore.vset) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) i(vvdd)
+  save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
+  tran 1n $&tstop 0 $&tstep
 .include $ROOT/benches/kicks.inc
+end
 .endc
 .end

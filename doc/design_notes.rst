@@ -320,11 +320,15 @@ Latches not compared with their pins
   1, 1 to 2, 3 to 4, 7 to 8 and -1 to 0), so the steps and the window come
   from the element runs. In the sign-off run of runs/2026-12-25_repairs the
   30 trim runs took 68 CPU minutes (at most 4.2 minutes each, eight runs
-  sharing eight cores), against 123 before. The comparison of the chosen
-  codes with the full 32-code sweep (``make trim-sweep``) is not made yet:
-  the one sweep run timed out at 10 minutes a sample while the crossings
-  ran beside it (runs/2026-12-25_trim_sweep_tt_timed_out), and it was not
-  repeated.
+  sharing eight cores), against 123 before; with the generated starting
+  guess (below) they took 17 in runs/2026-12-25_nodeset. The full 32-code
+  sweep (``make trim-sweep``, runs/2026-12-25_trim_sweep_tt, tt, the same
+  ten samples) chose the same code with the same error at every sample;
+  the search's window came out at most 0.036 mV below the sweep's, since
+  it takes the steps from the five elements. The first sweep run had timed
+  out at 10 minutes a sample beside the crossings run
+  (runs/2026-12-25_trim_sweep_tt_timed_out); with the guess the sweep took
+  31 CPU minutes for the ten samples.
 
 Cold starts that did not converge
   The trim bench starts every code from nothing. In the first sign-off run
@@ -351,6 +355,8 @@ Cold starts that did not converge
   rshunt=1e13 in the sign-off's spice options (0.1 pA per volt from every
   node, below a junction's leakage) lets gmin stepping converge at most of
   the cold corners' operating points, which reached the fallback before.
+  The generated guess (below, "Every operating point stepped gmin") has
+  since replaced the four-node nodeset in trim.
 
 Transient fallbacks left
   In the sign-off run of commit 396d199 (runs/2026-12-25_repairs) signoff
@@ -360,9 +366,51 @@ Transient fallbacks left
   bgstab (ss_cold); tc's sample 19, which only the stretch row tc_mismatch
   uses, did not converge at all. Each of the others passed its state
   check after the fallback, the level shifters against their pins
-  included, so its figures come from the running state. The cause is the
-  cold start of the whole reference at these mismatch draws and corners;
-  it is listed in signoff/pending (op_fallbacks) until it is removed.
+  included, so its figures come from the running state. The cause was the
+  cold start of the whole reference; the generated starting guess below
+  removed every one of them.
+
+Every operating point stepped gmin
+  Every operating point of the whole reference started from zero, and
+  Newton alone never converged: ngspice stepped gmin at each one, about
+  2,400 iterations and 6 s at tt, 8 s at ss_cold, and the cold corners
+  and some mismatch draws went on to the transient fallback. trim needs
+  12 to 19 operating points a sample, stab 20 (each AC sweep computes its
+  own), bgstab 7; these ops were half of the sign-off's 210 CPU minutes.
+  A guess for a few nodes (vbg, ve, vset, vref) did not help, nor one for
+  every node but the level shifters, nor one for the level shifters
+  alone: Newton converged in about 20 iterations only from a guess for
+  every node. The guess is now generated. ``make nodeset`` runs the bench
+  nodeset (fast mode at code 0 and with each bit alone, low power at code
+  0, cold starts) at tt, ss_cold and ff_cold, and scripts/nodeset.py writes
+  each node's guess as a quadratic in vdd plus terms in speed and the five
+  trim bits (spice/nodeset.inc, and nodeset_open.inc for stab, both
+  committed). The params of benches/pins.spice set it, so trim now sets
+  each code with alterparam and reset instead of alter. The hot corners
+  take the cold corner's guess at the same supply, from which they
+  converged; at the five DAC nodes where the bits do not add (the idle
+  detector drives them to a rail) the guess stays within the range of the
+  simulated states. Two guesses broke what they should have helped. With
+  a guess on both ends of a voltage source (stab's injection sources),
+  gmin stepping and the transient fallback failed at ff_cold, where the
+  cold start had converged; the guess goes on one end only, and the
+  bandgap's loop probe Vloop keeps none on lp_a. A guess on the sampling
+  plate (xadc.top) was needed in the benches where the hold keeps it on
+  vref (ss_cold), and made stab fail at tt while both ends of its
+  sources still had guesses; stab has none there. In the
+  sign-off run of runs/2026-12-25_nodeset (schematic) no operating point
+  reached the transient fallback. Every one converged by Newton alone
+  except three points of each of tc's temperature sweeps and the
+  zero-supply start of startup at ff_hot (a bench that takes no guess),
+  which stepped gmin. All 20 of tc's mismatch samples converged (5.7 to
+  19.3 ppm/C), and the sign-off took 99 CPU minutes instead of 210: trim
+  17 instead of 68, stab 6 instead of 18, bgstab 6 instead of 19, vref 1.6
+  instead of 9.3. Figures moved by the operating point's tolerance at most
+  (stab at tt: pm_fast 68.96 and 68.98 deg in two runs). A poor guess
+  costs time, not figures: Newton fails from it and ngspice steps gmin,
+  and where that fails as well the run gives no figure, which fails its
+  row. The zero-state and stuck-shifter cases are still refused by every
+  bench. A change to a cell calls for ``make nodeset`` again.
 
 Open deviations from the plan
 -----------------------------

@@ -264,17 +264,21 @@ point, and the cases below were simulated at the corner named.
        shifter outputs with the pins.
      - Test case with one level shifter held against its pin, refused by
        every bench; the sign-off notes on transient fallbacks, of which
-       some remain (signoff/pending, op_fallbacks; design notes, "Cold
-       starts that did not converge").
+       none is left since every operating point starts from a generated
+       guess (runs/2026-12-25_nodeset; design notes, "Every operating
+       point stepped gmin").
    * - R19
      - CI took 20 minutes, 110 of its 150 CPU minutes in trim (64 operating
        points a sample).
      - low
      - A trim search from code 0 and each element, then the predicted code
        and its neighbours (68 CPU minutes for the 30 runs instead of 123);
-       the full sweep stays as a make target. The new benches and loops
-       brought the whole run back to about 34 minutes, which stays open in
-       signoff/pending (ci_time), as does the comparison with the sweep.
+       the full sweep stays as a make target and chose the same code as
+       the search at all ten samples at tt (runs/2026-12-25_trim_sweep_tt).
+       The new benches and loops brought the whole run back to about 34
+       minutes; with every operating point starting from a generated guess
+       the sign-off took 99 CPU minutes instead of 210, 15 minutes on 8
+       cores with the start-up fault (runs/2026-12-25_nodeset).
      - CI time and the bench times printed by CI.
    * - R20
      - The notes said three of nine vbp_casc slices stay on in low-power

@@ -105,29 +105,19 @@ class ModeSwitch(unittest.TestCase):
         self.assertAlmostEqual(fig["switch_fast_ns"], 51.5, delta=3)
         self.assertAlmostEqual(fig["switch_lp_ns"], 2 * 51.5, delta=6)
 
-
     def test_each_part_alone(self):
-        # part 1 runs the rise with its gap only, part 2 the fall only
-        _, rise = bench("mode_switch", "rise_only", fake_shift="3m", part=1)
-        _, fall = bench("mode_switch", "fall_only", fake_shift="3m", part=2)
-        self.assertAlmostEqual(rise["switch_fast_ns"], 51.5, delta=3)
-        self.assertNotIn("switch_lp_ns", rise)
-        self.assertNotIn("through_settle_ns", rise)
-        self.assertAlmostEqual(fall["switch_lp_ns"], 52.5, delta=4)
-        self.assertNotIn("switch_fast_ns", fall)
-        self.assertNotIn("through_down_settle_ns", fall)
-        self.assertAlmostEqual(fall["mode_shift_mv"], -3.0, delta=0.01)
-
-    def test_kicks_through_each_edge_alone(self):
-        # part 3 runs kicks through the rise only, part 4 through the fall
-        _, rise = bench("mode_switch", "through_rise", fake_shift="3m", part=3)
-        _, fall = bench("mode_switch", "through_fall", fake_shift="3m", part=4)
-        self.assertAlmostEqual(rise["through_settle_ns"], 51.5, delta=3)
-        self.assertNotIn("switch_fast_ns", rise)
-        self.assertNotIn("through_down_settle_ns", rise)
-        self.assertAlmostEqual(fall["through_down_settle_ns"], 52.5, delta=4)
-        self.assertNotIn("switch_lp_ns", fall)
-        self.assertNotIn("through_settle_ns", fall)
+        # parts 1 and 3 run the rise (after its gap, and with kicks through
+        # the edge), parts 2 and 4 the fall; each prints its own figure only
+        figures = {1: ("switch_fast_ns", 51.5, 3), 2: ("switch_lp_ns", 52.5, 4),
+                   3: ("through_settle_ns", 51.5, 3), 4: ("through_down_settle_ns", 52.5, 4)}
+        for part, (figure, want, delta) in figures.items():
+            with self.subTest(part=part):
+                _, fig = bench("mode_switch", f"part_{part}", fake_shift="3m", part=part)
+                self.assertAlmostEqual(fig[figure], want, delta=delta)
+                self.assertAlmostEqual(fig["mode_shift_mv"], -3.0, delta=0.01)
+                for other, _, _ in figures.values():
+                    if other != figure:
+                        self.assertNotIn(other, fig)
 
     def test_unknown_part(self):
         output, fig = bench("mode_switch", "part_5", part=5)

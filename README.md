@@ -28,56 +28,57 @@ mode (10 MHz conversions, settling to 1 mV within 60 ns) or low-power mode
 
 ## Results
 
-All figures below come from the schematics (no layout is drawn yet). The
-table's figures are from the sign-off benches of commit 107d60f
-(runs/2026-12-25_repairs/figures_107d60f.txt: top_fast, top_lp, stab and
-vref; that run stopped in trim). The whole sign-off run of commit 396d199,
-the same circuit (runs/2026-12-25_repairs/ci_396d199.txt), met 24 of its 26
-rows at every corner; the two left were model_agree, whose real-number model
-is not built yet (signoff/pending), and vref_untrimmed, where two runs at
-the ff corners ran past the bench's 2 minutes in ngspice's transient
-fallback; the bench now has 10, and the fallback steps the supplies at
-once again, with which all 45 vref runs converge (design notes, "Cold
-starts that did not converge"). `make test` repeats the run; only its last
-line `SIGNOFF PASS` would be a sign-off, and with model_agree open the best
-it can end is `SIGNOFF OPEN`.
+All figures below come from the schematics (no layout is drawn yet), from
+the whole sign-off run recorded in runs/2026-12-25_nodeset (table.md,
+values.csv, and each run's figures in figures.txt). It ended `SIGNOFF
+OPEN`: every row met at every corner but model_agree, whose real-number
+model is not built yet (signoff/pending), and the start-up fault caught.
+`make test` repeats the run; only its last line `SIGNOFF PASS` would be a
+sign-off, and with model_agree open the best it can end is `SIGNOFF OPEN`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | fast_settle, settling to 1 mV, fast mode (ns) | <= 60 | 20.3 | 24.1 | 21.9 | 19.2 | 18.1 |
-| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 96 | 118 | 100 | 139 | 80 |
+| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 96 | 118 | 101 | 140 | 80 |
 | pm_fast, phase margin with 22 pF (deg) | >= 45 | 69.0 | 67.9 | 68.7 | 68.7 | 69.6 |
 | pm_lp (deg) | >= 45 | 67.9 | 66.5 | 67.1 | 68.7 | 69.3 |
 | loop_pm, own: worst loop, both modes (deg) | >= 45 | 51.8 | 53.9 | 54.8 | 48.3 | 49.0 |
 | loop_gm, own: worst loop, both modes (dB) | >= 10 | 16.5 | 17.1 | 17.4 | 15.1 | 15.5 |
+| switch_fast, own: kicks from 1 us after speed rises (ns) | <= 60 | 20.3 | 24.3 | 21.7 | 19.2 | 18.1 |
+| switch_lp, own: kicks from 10 us after speed falls (ns) | <= 600 | 96 | 118 | 100 | 139 | 81 |
+| bg_pm, bandgap loop (deg) | >= 45 | 76.0 | 76.8 | 77.5 | 74.1 | 74.8 |
 | idd_fast (mA) | <= 1.1 | 0.804 | | | | |
 | idd_lp (mA) | <= 0.3 | 0.208 | | | | |
 | vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 0.9996 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
 
-Each loop broken alone (stab, same run): the Miller loop has the least
+At tt: vref_sigma 2.16 mV over 40 samples, vref_trimmed within -1.17 to
++1.22 mV and trim_window at most 2.74 mV (tt, ss_cold and ff_hot, ten
+samples each), tc 6.0 ppm/C (5.7 to 19.3 ppm/C over 20 samples), noise
+13.3 uVrms, startup within 4.9 us of the ramp's end, npn_vce at most
+0.69 V. Each loop broken alone (stab): the Miller loop has the least
 margin, 48.3 to 54.8 deg and 15.1 to 17.4 dB in fast mode, 51.3 to 56.7
 deg in low power; the TCFC loop 72.0 to 79.6 deg and 32.7 to 35.9 dB.
-The mode switch (mode_switch, schematic, build runs at tt, ss_hot and
-ff_hot before the bench was split, and at the eight crossings after it):
-kicks settle 18.0 to 24.1 ns from 1 us after speed rises and 80 to 155 ns
-from 10 us after it falls. Supply rejection at 10 kHz, 1 MHz and 10 MHz is
-64.3, 27.1 and 2.7 dB in fast mode and 51.5, 6.3 and -0.4 dB in low power
-at tt (psrr); at 10 MHz in fast mode it stays far from the own stretch
-row's 20 dB (1.5 to 4.2 dB over the corners in ci_396d199.txt), with three
-recorded attempts in runs/2026-12-25_psrr_attempts and the reason in the
-design notes ("Supply ripple at the conversion clock"). The planted
-start-up fault (the pull-up's gate on vdd, tests/faults/startup.patch) is
-caught by the startup row (ci_396d199.txt: faults passed).
+Supply rejection at 10 kHz, 1 MHz and 10 MHz is 64.3, 27.0 and 2.7 dB in
+fast mode and 51.3, 6.3 and -0.4 dB in low power at tt (psrr); at 10 MHz
+in fast mode it stays far from the own stretch row's 20 dB (1.5 to 4.2 dB
+over the corners), with three recorded attempts in
+runs/2026-12-25_psrr_attempts and the reason in the design notes ("Supply
+ripple at the conversion clock"). The planted start-up fault (the
+pull-up's gate on vdd, tests/faults/startup.patch) is caught by the
+startup row.
 
 Against the first complete reference (runs/2026-12-25_first_reference):
 idd_fast rose from 0.73 to 0.80 mA at tt and to 1.05 mA at ff_hot (limit
 1.1), because the bias generator's master copies the whole 41 uA sink in
 fast mode and feeds four slaves, 81 uA in all (design notes, "Bias lines
 that moved apart on a mode change"); lp_settle at ff_cold rose from 85 to
-139 ns and fell from 110 to 96 ns at tt. The run of 396d199 took about 34
-minutes on 8 cores (4 for the own tests), over the 25 aimed at
-(signoff/pending, ci_time); its bench times are in bench_times_396d199.txt,
-trim (68 CPU minutes) and mode_switch (33) the longest.
+140 ns and fell from 110 to 96 ns at tt. Every operating point now starts
+from a generated guess (design notes, "Every operating point stepped
+gmin"): no run reaches ngspice's transient fallback, and the sign-off
+took 99 CPU minutes instead of 210 (bench_times.txt in the record; the
+longest are mode_switch, 22, trim, 17, and top_fast, 13). The trim
+search chose the full sweep's code at all ten samples at tt
+(runs/2026-12-25_trim_sweep_tt, compare.txt).
 
 Crossings (runs/2026-12-25_crossings, schematic, eight corners: ss at
 3.6 V and -40 C, ff at 3.0 V and 85 C, sf and fs at both temperature ends,
@@ -97,6 +98,7 @@ command.txt).
 |---|---|
 | `make` | the main job: the whole reference at typical, fast mode with 10 MHz kicks (settling and supply current), then its untrimmed vref |
 | `make test` | builds the netlists from the schematics, runs the project's own tests (one class per process), then `signoff run` on every configuration in signoff/ |
+| `make nodeset` | the starting guess of every operating point (spice/nodeset.inc, nodeset_open.inc) from cold starts at tt, ss_cold and ff_cold; run it after a change to a cell |
 | `make trim-sweep` | the trim bench over all 32 codes in both modes, with the rows' mismatch samples at tt (`TRIM_CORNER=...` for another corner), recorded in a dated folder under runs/ |
 | `make crossings` | each block's shortest bench once at eight crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, sf and fs at both temperature ends, transistors against the passives' and bipolars' opposite corner), recorded under runs/ |
 | `make records` | the benches with no row at the five sign-off corners (the supply step, the mode switch with kicks running through each edge), recorded under runs/ |
