@@ -183,6 +183,10 @@ Bias lines that moved apart on a mode change
   fast-only slices hang on a local line vpl, so their drain switching never
   steps vpp. With 10 MHz kicks from the moment speed rises, vref now dips by
   73 mV at most and kicks settle in 20 ns from 2 us on (mode_switch, tt).
+  At the five sign-off corners (``make records``, runs/2026-12-25_records,
+  schematic) kicks running through the rise dip vref by 70 to 76 mV and
+  settle in 18.1 to 24.2 ns from 2 us on, and through the fall by 82 to
+  83 mV and in 80 to 140 ns from 10 us on.
 
 vset pushed by the input pair on a mode change
   A master at 20.5 uA left vref 3 mV high 1 us after speed rose, with vset
@@ -230,7 +234,10 @@ Supply ripple at the conversion clock
   20 ns drop of vdd moves vref by 263 mV in fast mode, back within 1 mV
   144 ns after vdd returns, and by 190 mV in low power (480 ns); with CCG
   on vdd the same drop moved it by 367 and 440 mV (schematic, build/w_tt
-  and the same deck with CCG on vdd).
+  and the same deck with CCG on vdd). At the five sign-off corners
+  (``make records``, runs/2026-12-25_records, schematic) the drop moves
+  vref by 254 to 272 mV in fast mode, back within 1 mV after 128 to
+  161 ns, and by 165 to 220 mV in low power, back after 260 to 586 ns.
 
 Benches
 -------
