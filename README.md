@@ -76,7 +76,8 @@ that moved apart on a mode change"); lp_settle at ff_cold rose from 85 to
 from a generated guess (design notes, "Every operating point stepped
 gmin"): no run reaches ngspice's transient fallback, and the sign-off
 took 99 CPU minutes instead of 210 (bench_times.txt in the record; the
-longest are mode_switch, 22, trim, 17, and top_fast, 13). The trim
+longest are mode_switch, 22, trim, 17, and top_fast, 13), 15 minutes on 8
+cores with the start-up fault; the own tests take under 2 minutes. The trim
 search chose the full sweep's code at all ten samples at tt
 (runs/2026-12-25_trim_sweep_tt, compare.txt).
 
