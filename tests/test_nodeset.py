@@ -62,9 +62,12 @@ class Guess(unittest.TestCase):
                                    want["xref.xcore.xsc.idle"], places=4)
 
     def test_open_core_names(self):
-        self.assertEqual(nodeset.open_names("xref.xcore.xbg.ve"), ["xref.xbg.ve"])
-        self.assertEqual(nodeset.open_names("xref.v1"), ["v1"])
-        self.assertEqual(nodeset.open_names("vref"), ["vref"])
+        self.assertEqual(nodeset.open_name("xref.xcore.xbg.ve"), "xref.xbg.ve")
+        self.assertEqual(nodeset.open_name("xref.xdecap.xc1[0].1"), "xdecap.xc1[0].1")
+        self.assertEqual(nodeset.open_name("xref.v1"), "v1")
+        self.assertEqual(nodeset.open_name("vref"), "vref")
+        with self.assertRaises(SystemExit):
+            nodeset.open_name("xref.stray")
 
     def test_missing_point_fails(self):
         (self.folder / "tt" / "op_1_4.raw").unlink()
