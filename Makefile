@@ -10,9 +10,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bandgap scaling biasgen buffer lvlshift decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := build/gds/buffer.gds
+MERGED := build/extracted/buffer_merged.spice
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main netlist schematics nodeset test unit signoff crossings records trim-sweep clean
+.PHONY: all main netlist layout plots schematics nodeset test unit signoff crossings records trim-sweep clean
 
 all: main
 
@@ -21,13 +25,35 @@ main: netlist
 	signoff sim signoff/blaref.toml top_fast --corner tt
 	signoff sim signoff/blaref.toml vref --corner tt --samples 0
 
-netlist: $(NETLISTS)
+# every whole-reference bench simulates the drawn buffer, extracted
+netlist: $(NETLISTS) $(GDS) $(MERGED)
 
 # xschem can exit 0 without writing a netlist, so the result is checked
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/netlist/$*.log; exit 1; }
+
+# the buffer core, drawn by script, and our own checks of LU.b and the
+# wide-metal spacing on it; PYTHON_EXE is a Python with the klayout module
+$(GDS): layout/buffer.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/buffer.py -rd gds=$@
+
+# Magic's netlist of the buffer has every finger as a device; the whole
+# reference simulates it with the parallel fingers joined, which halves the
+# sign-off's time (signoff checks that it matches the schematic)
+$(MERGED): $(GDS) build/netlist/buffer.spice scripts/merge_fingers.py
+	signoff extract signoff/buffer.toml buffer
+	$(PYTHON) scripts/merge_fingers.py build/extracted/buffer.spice $@
+
+layout: $(GDS)
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+# the picture of the drawn buffer in doc/, committed
+plots: $(GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) doc/buffer_layout.png
 
 # decap.sch is drawn by hand, the other schematics are typed out by xschem/gen
 schematics:
@@ -40,7 +66,7 @@ nodeset: netlist
 	signoff sim signoff/nodeset/blaref.toml nodeset --corner tt,ss_cold,ff_cold --samples 0 -j 3 --out build/nodeset
 	$(PYTHON) scripts/nodeset.py build/nodeset/spec/nodeset spice
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 
 unit: netlist
 	cd tests && $(PYTHON) run_classes.py 2>&1 | tee ../build/unit.log; test $${PIPESTATUS[0]} -eq 0

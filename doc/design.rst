@@ -98,6 +98,85 @@ follows through Cm2, while vbp_tcfc stays a diode to vdd. A 33 fF
 cap_cmim (CQ) from inp to fastb takes back the charge that the input pair
 pushes into vset when its tail steps 9:1.
 
+Layout of the buffer
+--------------------
+
+The buffer is the drawn core (layout/buffer.py, ``make layout``). The
+script places the kit's PCells one at a time and writes
+build/gds/buffer.gds, which is not committed. Each line of transistors is a
+row with a contacted poly bar under every device, a tap strip below it (an
+ntap above it too for PMOS, whose 25 um mirror fingers would otherwise sit
+more than 20 um from a well tie), a gate channel below and a source/drain
+channel above. A channel is a set of Metal3 tracks, one a net. Metal2 drops
+join every source/drain stripe and every gate bar to its track, and each
+net has one Metal4 spine at the right edge that joins its tracks across the
+rows. No two drops share an x in a channel, so no net can short another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - rows, bottom up
+     - placement
+   * - sinks MN3A/B, two rows
+     - six 10u/24u units a side, ABABAB over BABABA (common centroid), a
+       dummy at each row end
+   * - pair MP1A/B, two rows, own NWell on tail
+     - four units of ten 10u/1u fingers a side, ABBA over BAAB, dummies on
+       tail at the row ends
+   * - mirror MP7A/B, two rows
+     - four units of two 25u/14u fingers a side, ABBA over BAAB, dummies
+   * - MP0, MP8A/B, MP9, MP11, MP12
+     - the cascodes MP8 interdigitated ABAB BABA
+   * - MN5A/B, MN10, MN13
+     - the cascodes MN5 interdigitated ABABAB BABABA
+   * - MNO, then the 48 output units in two rows
+     - beside the out, vdd and vss spines, whose tracks and spines are 2 um
+       wide for the kicks
+   * - Cm1, Cm2, CCG, CQ
+     - in a row above the transistors, top plate on the schematic's first
+       net through TopMetal1 and TopVia1, no wire across them
+
+The rows are right-aligned on the spines. The second stage (MP9, MP11,
+MP12, MN10, MN13) sits at the right end of two adjacent rows between the
+mirror and the output stage, its nets' spines are the nearest, and a rail
+track lies between a and v2. The first cut ran every row from the left
+edge, and the extra load on a, v2 and v1 cut the Miller loop's margin to
+33 deg (design notes, "The first drawn buffer").
+
+signoff checks the layout in signoff/buffer.toml: the kit's DRC, LVS with
+Magic and netgen, and capacitance extraction, after which the extracted
+netlist replaces the schematic in every whole-reference bench. The bench
+bufstab runs the buffer alone as a follower with 22 pF, its bias from the
+biasgen and bandgap cells and vset through two rppd that stand for the
+scaling stage's 25 kOhm, and prints the worse mode's phase margin. Our own
+script layout/rules.py measures LU.b (largest distance from N+ outside a
+well to a substrate tie, at most 20 um) and the spacing beside wide metal
+(M1.e, Mn.e, M1.f, Mn.f, and the TopMetal2 rule), and prints the worst of
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - figure (build of layout/buffer.py)
+     - value
+   * - size
+     - 245.3 um x 394.2 um, 96,713 um2
+   * - extracted wiring capacitance
+     - 2,089 fF in all; v1 127 fF, v2 42 fF, a 22 fF, x 23 fF, fa 140 fF,
+       fb 142 fF, out 201 fF, inp 128 fF, inn 89 fF
+   * - LU.b, worst distance to a substrate tie
+     - 11.4 um (at most 20)
+   * - space beside wide metal
+     - Metal1 0.97 um, Metal3 1.00 um, Metal4 0.80 um, Metal5 1.40 um;
+       no wide Metal2, and no line wider than 10 um within 2 um of another
+   * - buffer_pm, extracted, worse mode
+     - 66.2 deg at ss_cold to 68.7 deg (at least 45)
+
+The schematic carries no estimated wire loads any more: the extraction has
+the real ones.
+
 Level shifters
 --------------
 
@@ -151,6 +230,13 @@ starts from zero supply and takes none.
        (at Cm1's plate c1) and the TCFC loop (at Cm2's plate c2), each
        broken with the others closed; phase margin at every unity crossing
        and gain margin at every -180 deg crossing, the worst of each
+   * - bufstab
+     - the drawn buffer alone (signoff/buffer.toml) as a follower with the
+       decap and the held 2 pF, bias from the biasgen and bandgap cells,
+       vset through two rppd (the scaling stage's 25 kOhm) with its 20 pF;
+       the follower's phase margin by double injection in both modes, the
+       worse of the two, once out sits within 50 mV of vset and the buffer
+       draws more than 10 uA
    * - mode_switch
      - the speed pin changes with the ADC running, in four parts: 10 MHz
        kicks from 1 us after it rises (part 1) and 1 MHz kicks from 10 us

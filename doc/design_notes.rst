@@ -239,6 +239,29 @@ Supply ripple at the conversion clock
   vref by 254 to 272 mV in fast mode, back within 1 mV after 128 to
   161 ns, and by 165 to 220 mV in low power, back after 260 to 586 ns.
 
+Layout
+------
+
+The first drawn buffer
+  The first cut of layout/buffer.py placed every row from the left edge,
+  with the second stage's rows far from the output stage and the tracks
+  0.6 um apart in the order of the nets' spines, where a lay beside v2. It
+  passed DRC and LVS, but its tracks ran up to 200 um to the spines on the
+  right: the extraction put 98 fF on a (10 fF estimated), 120 fF on v2,
+  241 fF on v1 and 190 fF on each fold node, and a, which MN13 amplifies
+  into v2, was coupled to v2 along the whole run. In stab at tt with the
+  extracted buffer the Miller loop's margin fell from 51.8 to 33.0 deg in
+  fast mode (gain margin 9.5 dB, against 10 asked by loop_gm) and the
+  follower's gain margin from 17.0 to 10.8 dB, and top_fast settled in
+  48.1 ns instead of 20.3. The rows are now right-aligned on the spines,
+  the second stage sits at the right end of two adjacent rows between the
+  mirror and the output stage, the nets of the second stage have the
+  nearest spines, a rail track lies between a and v2, and tracks are 1 um
+  apart. The extraction then gives 22 fF on a, 42 fF on v2, 127 fF on v1
+  and 140 fF on the fold nodes, and at tt the Miller loop's margin is
+  52.4 deg, loop_gm 15.7 dB and fast settling 18.1 ns
+  (runs/2026-12-25_layout, first_cut.txt).
+
 Benches
 -------
 

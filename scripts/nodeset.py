@@ -77,6 +77,8 @@ def read_raw(path):
             continue   # branch currents
         if "#" in name or not (name == "vref" or name.startswith("xref.")) or name in TIED:
             continue   # device-internal nodes, the bench's own and tied ones
+        if name.rsplit(".", 1)[-1].isdigit():
+            continue   # a subcircuit device's own node (xcm1.1), which an extracted cell renames
         nodes[name] = value
     if not nodes:
         raise SystemExit(f"{path}: no node of the reference")

@@ -23,10 +23,12 @@ def write_raw(path, nodes):
 
 def node_values(vdd, speed, code):
     """A node linear in vdd that drops 10 mV in low power and rises 2.5 mV
-    per code step, and an idle detector at vdd for code 0 and 0 V else."""
+    per code step, an idle detector at vdd for code 0 and 0 V else, and a
+    capacitor's own node, which gets no guess."""
     signed = code - 32 * (code >= 16)
     return {"vref": 1.0 + 0.02 * (vdd - 3.3) - 0.01 * (1 - speed) + 2.5e-3 * signed,
             "xref.xcore.xsc.idle": vdd * (code == 0),
+            "xref.xcore.xbuf.xcm1.1": 2.4,
             "ck_ref": 3.3}
 
 

@@ -9,7 +9,6 @@ T {Typed out by xschem/gen/buffer.py. Edit the script, not this schematic.} 0 40
 T {Input stage: folded cascode, PMOS pair} 400 100 0 0 0.3 0.3 {}
 T {Gain stage with TCFC feedback} 1800 100 0 0 0.3 0.3 {}
 T {Push-pull output stage} 1800 1240 0 0 0.3 0.3 {}
-T {Estimated wire loads} 2700 100 0 0 0.3 0.3 {}
 T {Sizing, noise first ("Design procedure for optimizing CMOS low noise operational amplifiers", section 3.2)
 1. gm1 from the 7 uVrms output share, flicker included. Flicker dominates, so the pair area is chosen first:
    400 um2 per side gives 3.3 uVrms for the pair, the whole buffer stays near 3.5 uVrms at tt.
@@ -312,112 +311,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2140 1630 0 0 {name=l75 lab=c1}
 C {devices/lab_pin.sym} 2140 1690 0 0 {name=l76 lab=out}
 T {Cm1 2.0 pF, four times C1 on v1} 2290 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 200 0 0 {name=CW_inp
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2800 170 0 0 {name=l77 lab=inp}
-C {devices/lab_pin.sym} 2800 230 0 0 {name=l78 lab=vss}
-T {estimated wire load} 2950 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3210 200 0 0 {name=CW_inn
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 3210 170 0 0 {name=l79 lab=inn}
-C {devices/lab_pin.sym} 3210 230 0 0 {name=l80 lab=vss}
-T {estimated wire load} 3360 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 320 0 0 {name=CW_out
-model=cparasitic
-C=50f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2800 290 0 0 {name=l81 lab=out}
-C {devices/lab_pin.sym} 2800 350 0 0 {name=l82 lab=vss}
-T {estimated wire load} 2950 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3210 320 0 0 {name=CW_v1
-model=cparasitic
-C=40f
-spiceprefix=X}
-C {devices/lab_pin.sym} 3210 290 0 0 {name=l83 lab=v1}
-C {devices/lab_pin.sym} 3210 350 0 0 {name=l84 lab=vss}
-T {estimated wire load} 3360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 440 0 0 {name=CW_v2
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2800 410 0 0 {name=l85 lab=v2}
-C {devices/lab_pin.sym} 2800 470 0 0 {name=l86 lab=vss}
-T {estimated wire load} 2950 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3210 440 0 0 {name=CW_x
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {devices/lab_pin.sym} 3210 410 0 0 {name=l87 lab=x}
-C {devices/lab_pin.sym} 3210 470 0 0 {name=l88 lab=vss}
-T {estimated wire load} 3360 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 560 0 0 {name=CW_m
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2800 530 0 0 {name=l89 lab=m}
-C {devices/lab_pin.sym} 2800 590 0 0 {name=l90 lab=vss}
-T {estimated wire load} 2950 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3210 560 0 0 {name=CW_a
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {devices/lab_pin.sym} 3210 530 0 0 {name=l91 lab=a}
-C {devices/lab_pin.sym} 3210 590 0 0 {name=l92 lab=vss}
-T {estimated wire load} 3360 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 680 0 0 {name=CW_vbp_tail
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2800 650 0 0 {name=l93 lab=vbp_tail}
-C {devices/lab_pin.sym} 2800 710 0 0 {name=l94 lab=vss}
-T {estimated wire load} 2950 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3210 680 0 0 {name=CW_vbn_sink
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 3210 650 0 0 {name=l95 lab=vbn_sink}
-C {devices/lab_pin.sym} 3210 710 0 0 {name=l96 lab=vss}
-T {estimated wire load} 3360 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 800 0 0 {name=CW_vbn_casc
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2800 770 0 0 {name=l97 lab=vbn_casc}
-C {devices/lab_pin.sym} 2800 830 0 0 {name=l98 lab=vss}
-T {estimated wire load} 2950 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3210 800 0 0 {name=CW_vbp_casc
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 3210 770 0 0 {name=l99 lab=vbp_casc}
-C {devices/lab_pin.sym} 3210 830 0 0 {name=l100 lab=vss}
-T {estimated wire load} 3360 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 920 0 0 {name=CW_vbp_tcfc
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2800 890 0 0 {name=l101 lab=vbp_tcfc}
-C {devices/lab_pin.sym} 2800 950 0 0 {name=l102 lab=vss}
-T {estimated wire load} 2950 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3210 920 0 0 {name=CW_vbp_cg
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 3210 890 0 0 {name=l103 lab=vbp_cg}
-C {devices/lab_pin.sym} 3210 950 0 0 {name=l104 lab=vss}
-T {estimated wire load} 3360 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2140 1120 0 0 {name=CCG
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2140 1090 0 0 {name=l105 lab=vbp_cg}
-C {devices/lab_pin.sym} 2140 1150 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 2140 1090 0 0 {name=l77 lab=vbp_cg}
+C {devices/lab_pin.sym} 2140 1150 0 0 {name=l78 lab=vss}
 T {2 pF holds vbp_cg against the swing of x
 through the MP12 gate; without it the
 low-power kick tail doubles. To vss,
@@ -428,8 +329,8 @@ w=4.7u
 l=4.7u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1130 0 0 {name=l107 lab=inp}
-C {devices/lab_pin.sym} 720 1190 0 0 {name=l108 lab=fastb}
+C {devices/lab_pin.sym} 720 1130 0 0 {name=l79 lab=inp}
+C {devices/lab_pin.sym} 720 1190 0 0 {name=l80 lab=fastb}
 T {33 fF: takes back the 90 to 100 fC that
 the pair and fold push into vset when
 the tail steps 9:1 with speed} 870 1130 0 0 0.2 0.2 {}

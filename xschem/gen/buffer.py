@@ -20,8 +20,6 @@ stage1 = sheet.group("Input stage: folded cascode, PMOS pair")
 sheet.column()
 stage2 = sheet.group("Gain stage with TCFC feedback")
 output = sheet.group("Push-pull output stage")
-sheet.column()
-wires = sheet.group("Estimated wire loads")
 
 # Devices are listed in netlist order. The group only sets where a device
 # is drawn.
@@ -60,12 +58,6 @@ output.pmos("MPO", "out", "v1", "vdd", "vdd", "6u", "0.5u", ng=2, count=48,
 output.nmos("MNO", "out", "v2", "vss", "vss", "80u", "0.5u", ng=8,
             note="Vdsat 0.2 V keeps v2 near 0.15 pF")
 output.cmim("CM1", "c1", "out", "36.5u", "36.5u", note="Cm1 2.0 pF, four times C1 on v1")
-
-wire_loads = {"inp": "20f", "inn": "20f", "out": "50f", "v1": "40f", "v2": "20f",
-              "x": "10f", "m": "20f", "a": "10f"}
-wire_loads.update((net, "20f") for net in BIAS_NETS)
-for number, (net, c) in enumerate(wire_loads.items()):
-    wires.cpara(f"CW_{net}", net, c, note="estimated wire load", beside=number % 2 == 1)
 
 stage2.cmim("CCG", "vbp_cg", "vss", "36.5u", "36.5u",
             note="2 pF holds vbp_cg against the swing of x\nthrough the MP12 gate; without it the\n"

@@ -98,7 +98,9 @@ command.txt).
 | command | what it does |
 |---|---|
 | `make` | the main job: the whole reference at typical, fast mode with 10 MHz kicks (settling and supply current), then its untrimmed vref |
-| `make test` | builds the netlists from the schematics, runs the project's own tests (one class per process), then `signoff run` on every configuration in signoff/ |
+| `make test` | builds the netlists from the schematics and the buffer's layout, measures LU.b and the wide-metal spacing on it, runs the project's own tests (one class per process), then `signoff run` on every configuration in signoff/ (blaref.toml, the whole reference; buffer.toml, the drawn buffer alone) |
+| `make layout` | draws the buffer (layout/buffer.py, build/gds/buffer.gds) and runs our own rule checks on it (layout/rules.py) |
+| `make plots` | the picture of the drawn buffer, doc/buffer_layout.png |
 | `make nodeset` | the starting guess of every operating point (spice/nodeset.inc, nodeset_open.inc) from cold starts at tt, ss_cold and ff_cold; run it after a change to a cell |
 | `make trim-sweep` | the trim bench over all 32 codes in both modes, with the rows' mismatch samples at tt (`TRIM_CORNER=...` for another corner), recorded in a dated folder under runs/ |
 | `make crossings` | each block's shortest bench once at eight crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, sf and fs at both temperature ends, transistors against the passives' and bipolars' opposite corner), recorded under runs/ |
@@ -108,8 +110,9 @@ The sign-off tool `signoff` is needed: it is installed on the project's
 machines (`signoff help` describes it), and this project does not contain or
 change it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, signoff/pending,
-which `make test` prints. Other tools: ngspice 45, xschem, Python 3.11 and
-the IHP SG13G2 kit under `PDK_ROOT`.
+which `make test` prints. Other tools: ngspice 45, xschem, KLayout with its
+Python module (named by `PYTHON_EXE`), Magic and netgen (which signoff
+runs), Python 3.11 and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Pins
 
@@ -128,9 +131,10 @@ the IHP SG13G2 kit under `PDK_ROOT`.
 |---|---|
 | xschem/ | the leaf cells as xschem schematics, typed out by the scripts in xschem/gen/ (decap.sch by hand) |
 | spice/blaref.spice | the top level, hand-written SPICE that only wires leaf cells |
+| layout/ | buffer.py, which draws the buffer from the kit's PCells, and rules.py, our own LU.b and wide-metal checks |
 | benches/ | one ngspice deck per bench, the ADC load and the shared control includes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests; tests/cases holds their inputs |
-| scripts/ | bench_times.py, which prints each bench's time after a sign-off run |
+| scripts/ | bench_times.py, which prints each bench's time after a sign-off run; nodeset.py, which writes the starting guess; plot_layout.py, the layout picture |
 | runs/ | recorded sign-off runs |
-| doc/ | the design description, the design review and the design notes |
+| doc/ | the design description, the design review, the design notes and the layout picture |
