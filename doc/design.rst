@@ -146,7 +146,17 @@ edge, and the extra load on a, v2 and v1 cut the Miller loop's margin to
 
 signoff checks the layout in signoff/buffer.toml: the kit's DRC, LVS with
 Magic and netgen, and capacitance extraction, after which the extracted
-netlist replaces the schematic in every whole-reference bench. The bench
+netlist replaces the schematic in every whole-reference bench. Magic writes
+every finger as a transistor of its own (298 of them, against 18 devices
+in the schematic), which made the whole sign-off 1.7 times slower.
+scripts/merge_fingers.py joins the fingers that share model, terminals,
+length and width into one device with ng fingers and the summed junction
+areas, drops the dummies and keeps every capacitor; signoff/blaref.toml
+simulates that netlist, which signoff matches against the schematic
+again. At tt it moves stab's margins by at most 0.3 deg and fast settling
+from 18.08 to 18.17 ns against Magic's own netlist
+(runs/2026-12-25_layout, merged_tt.txt); signoff/buffer.toml keeps
+Magic's. The bench
 bufstab runs the buffer alone as a follower with 22 pF, its bias from the
 biasgen and bandgap cells and vset through two rppd that stand for the
 scaling stage's 25 kOhm, and prints the worse mode's phase margin. Our own

@@ -149,11 +149,12 @@ class Device:
 class Row:
     """A line of transistors of one kind with its tap strip(s), between two channels."""
 
-    def __init__(self, kind, units, gap=0.8, well=None):
+    def __init__(self, kind, units, gap=0.8, well=None, extra=()):
         self.kind = kind
         self.units = units
         self.gap = gap
         self.well = well
+        self.extra = set(extra)
         self.width = 4.0 + sum(active_width(unit[1], unit[2]) for unit in units) + gap * (len(units) - 1)
 
     def nets(self):
@@ -189,8 +190,9 @@ class Row:
             pcell("ptap1" if self.kind == "n" else "ntap1", tap_left, ty,
                   w=f"{tap_right - tap_left:.3f}u", l="1u")
 
-        above = Channel(above_y + 0.8, order(stripe_nets | ({tap_net} if self.kind == "p" else set()),
-                                             spine_nets))
+        above_nets = stripe_nets | self.extra | ({tap_net} if self.kind == "p" else set())
+        above = Channel(above_y + 0.8, order(above_nets, spine_nets))
+        self.above = above
         for device in devices:
             device.wire(below, above)
 
@@ -274,14 +276,20 @@ SPINE_ORDER = ["a", "vss", "x", "v2", "vdd", "v1", "out", "m", "fa", "fb", "tail
                "ma", "mb", "vbn_sink", "vbn_casc", "vbp_tail", "vbp_casc", "vbp_tcfc", "vbp_cg",
                "c1", "c2", "fastb"]
 
+# top plate first
+caps = [("inp", "fastb", 4.7), ("vbp_cg", "vss", 36.5), ("c2", "out", 21.6), ("c1", "out", 36.5)]
+cap_nets = {net for cap in caps for net in cap[:2]}
+
 # The rows are right-aligned on the spines. The second stage (pmos_row,
 # nmos_row) sits between the mirror and the output stage, which keeps a, v2
-# and v1 short.
+# and v1 short. The capacitors take the space left of the rows above the
+# mirror, on tracks of the channel above it.
+mirror = [Row("p", units, well="vdd") for units in mirror_rows]
+mirror[-1].extra = cap_nets
+upper = ([Row("p", pmos_row, well="vdd"), Row("n", nmos_row), Row("n", output_nmos)]
+         + [Row("p", units, well="vdd") for units in output_pmos])
 rows = ([Row("n", units) for units in sink_rows]
-        + [Row("p", units, well="tail") for units in pair_rows]
-        + [Row("p", units, well="vdd") for units in mirror_rows]
-        + [Row("p", pmos_row, well="vdd"), Row("n", nmos_row), Row("n", output_nmos)]
-        + [Row("p", units, well="vdd") for units in output_pmos])
+        + [Row("p", units, well="tail") for units in pair_rows] + mirror + upper)
 
 right = max(row.width for row in rows)
 y = 0.0
@@ -291,10 +299,11 @@ for row in rows:
 
 # ---- capacitors, top plate on the first net, with their channel below ----
 
-caps = [("inp", "fastb", 4.7), ("vbp_cg", "vss", 36.5), ("c2", "out", 21.6), ("c1", "out", 36.5)]
-cap_channel = Channel(y, order({net for cap in caps for net in cap[:2]}, SPINE_ORDER))
+cap_channel = mirror[-1].above
 cap_y = cap_channel.top + 6.0
-x = right - sum(cap[2] + 4.0 for cap in caps) + 2.0
+x = 2.0
+if x + sum(cap[2] + 4.0 for cap in caps) > min(row.x0 for row in upper) - 2.0:
+    raise SystemExit("the capacitors do not fit beside the upper rows")
 for top_net, bottom_net, size in caps:
     pcell("cmim", x, cap_y, w=f"{size}u", l=f"{size}u")
 

@@ -58,35 +58,25 @@ class BufferFollower(unittest.TestCase):
             self.assertLess(fig[name], 90)
         self.assertEqual(fig["pm_deg"], min(fig["pm_fast_deg"], fig["pm_lp_deg"]))
 
-    def test_worse_mode_fast(self):
-        _, fig = self.runs["fast_load"]
+    def worse_mode(self, run, loaded, other, drop):
+        _, fig = self.runs[run]
         _, plain = self.runs["tt"]
-        self.assertLess(fig["pm_fast_deg"], plain["pm_fast_deg"] - 3)
-        self.assertAlmostEqual(fig["pm_lp_deg"], plain["pm_lp_deg"], delta=0.01)
-        self.assertLess(fig["pm_fast_deg"], fig["pm_lp_deg"] - 2)
-        self.assertEqual(fig["pm_deg"], fig["pm_fast_deg"])
+        self.assertLess(fig[loaded], plain[loaded] - drop)
+        self.assertAlmostEqual(fig[other], plain[other], delta=0.01)
+        self.assertLess(fig[loaded], fig[other] - 2)
+        self.assertEqual(fig["pm_deg"], fig[loaded])
 
-    def test_worse_mode_low_power(self):
-        _, fig = self.runs["lp_load"]
-        _, plain = self.runs["tt"]
-        self.assertLess(fig["pm_lp_deg"], plain["pm_lp_deg"] - 2)
-        self.assertAlmostEqual(fig["pm_fast_deg"], plain["pm_fast_deg"], delta=0.01)
-        self.assertLess(fig["pm_lp_deg"], fig["pm_fast_deg"] - 2)
-        self.assertEqual(fig["pm_deg"], fig["pm_lp_deg"])
+    def test_worse_mode_in_both_orders(self):
+        self.worse_mode("fast_load", "pm_fast_deg", "pm_lp_deg", 3)
+        self.worse_mode("lp_load", "pm_lp_deg", "pm_fast_deg", 2)
 
-    def test_no_bias(self):
-        output, fig = self.runs["no_bias"]
-        self.assertIn("state check failed", output)
-        self.assertIn("no figures", output)
-        for name in FIGURES:
-            self.assertNotIn(name, fig)
-
-    def test_open_vset(self):
-        output, fig = self.runs["open_vset"]
-        self.assertIn("state check failed", output)
-        self.assertIn("no figures", output)
-        for name in FIGURES:
-            self.assertNotIn(name, fig)
+    def test_no_figure_without_bias_or_vset(self):
+        for run in ("no_bias", "open_vset"):
+            output, fig = self.runs[run]
+            self.assertIn("state check failed", output)
+            self.assertIn("no figures", output)
+            for name in FIGURES:
+                self.assertNotIn(name, fig)
 
 
 if __name__ == "__main__":
