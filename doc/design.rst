@@ -134,8 +134,9 @@ rows. No two drops share an x in a channel, so no net can short another.
      - beside the out, vdd and vss spines, whose tracks and spines are 2 um
        wide for the kicks
    * - Cm1, Cm2, CCG, CQ
-     - in a row above the transistors, top plate on the schematic's first
-       net through TopMetal1 and TopVia1, no wire across them
+     - in the space left of the rows above the mirror, on tracks of the
+       channel above it; top plate on the schematic's first net through
+       TopMetal1 and TopVia1, no wire across them
 
 The rows are right-aligned on the spines. The second stage (MP9, MP11,
 MP12, MN10, MN13) sits at the right end of two adjacent rows between the
@@ -169,20 +170,21 @@ each.
    :header-rows: 1
    :widths: 45 55
 
-   * - figure (build of layout/buffer.py)
+   * - figure (runs/2026-12-25_layout)
      - value
    * - size
-     - 245.3 um x 394.2 um, 96,713 um2
+     - 245.3 um x 349.1 um, 85,648 um2 (buffer.txt)
    * - extracted wiring capacitance
-     - 2,089 fF in all; v1 127 fF, v2 42 fF, a 22 fF, x 23 fF, fa 140 fF,
-       fb 142 fF, out 201 fF, inp 128 fF, inn 89 fF
+     - 2,144 fF in all; v1 130 fF, v2 42 fF, a 22 fF, x 23 fF, fa 142 fF,
+       fb 144 fF, out 230 fF, inp 126 fF, inn 89 fF (wiring.txt)
    * - LU.b, worst distance to a substrate tie
-     - 11.4 um (at most 20)
+     - 11.4 um, at most 20 (rules.txt)
    * - space beside wide metal
      - Metal1 0.97 um, Metal3 1.00 um, Metal4 0.80 um, Metal5 1.40 um;
        no wide Metal2, and no line wider than 10 um within 2 um of another
+       (rules.txt)
    * - buffer_pm, extracted, worse mode
-     - 66.2 deg at ss_cold to 68.7 deg (at least 45)
+     - 66.1 deg at ss_cold to 68.6 deg, at least 45 (buffer.txt)
 
 The schematic carries no estimated wire loads any more: the extraction has
 the real ones.

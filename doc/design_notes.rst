@@ -260,7 +260,21 @@ The first drawn buffer
   apart. The extraction then gives 22 fF on a, 42 fF on v2, 127 fF on v1
   and 140 fF on the fold nodes, and at tt the Miller loop's margin is
   52.4 deg, loop_gm 15.7 dB and fast settling 18.1 ns
-  (runs/2026-12-25_layout, first_cut.txt).
+  (runs/2026-12-25_layout, first_cut.txt and second_cut_tt.txt).
+
+Every finger a transistor
+  Magic's netlist of the drawn buffer has a transistor for every finger,
+  298 in all against 18 devices in the schematic. With it the whole
+  sign-off took 171 CPU minutes instead of 99 on the schematics (1,393 s
+  for the rows on 8 cores, runs/2026-12-25_layout/signoff_magic_netlist),
+  which would have put CI near 29 minutes. Every operating point is slower
+  too, since the matrix is larger: trim took 33 CPU minutes instead of 17.
+  scripts/merge_fingers.py now joins parallel fingers of the same size
+  before the whole reference simulates the buffer; signoff matches the
+  joined netlist against the schematic again and checks that it keeps
+  Magic's capacitance. The same layout then took 103 CPU minutes (838 s,
+  signoff_joined_netlist), and at tt the two netlists differ by at most
+  0.3 deg in stab and 0.1 ns in fast settling (merged_tt.txt).
 
 Benches
 -------

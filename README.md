@@ -28,60 +28,83 @@ mode (10 MHz conversions, settling to 1 mV within 60 ns) or low-power mode
 
 ## Results
 
-All figures below come from the schematics (no layout is drawn yet), from
-the whole sign-off run recorded in runs/2026-12-25_nodeset (table.md,
-values.csv, and each run's figures in figures.txt). It ended `SIGNOFF
-OPEN`: every row met at every corner but model_agree, whose real-number
-model is not built yet (signoff/pending), and the start-up fault caught.
-`make test` repeats the run; only its last line `SIGNOFF PASS` would be a
-sign-off, and with model_agree open the best it can end is `SIGNOFF OPEN`.
+The buffer is drawn (layout/buffer.py, picture in doc/buffer_layout.png),
+and every figure below comes from the whole reference with the buffer's
+extracted layout (capacitance only, its parallel fingers joined) and every
+other cell as a schematic. They are from the sign-off run recorded in
+runs/2026-12-25_layout/signoff (table.md, values.csv, and each run's
+figures in figures.txt). It ended `SIGNOFF OPEN`: every row met at every
+corner but model_agree, whose real-number model is not built yet
+(signoff/pending), and the start-up fault caught. The figure in brackets
+is the schematic's, with estimated wire loads on the buffer, from the run
+before the layout (runs/2026-12-25_nodeset). `make test` repeats both
+sign-off runs; only a last line `SIGNOFF PASS` would be a sign-off, and
+with model_agree open the best the whole reference can end is `SIGNOFF
+OPEN`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| fast_settle, settling to 1 mV, fast mode (ns) | <= 60 | 20.3 | 24.1 | 21.9 | 19.2 | 18.1 |
-| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 96 | 118 | 101 | 140 | 80 |
-| pm_fast, phase margin with 22 pF (deg) | >= 45 | 69.0 | 67.9 | 68.7 | 68.7 | 69.6 |
-| pm_lp (deg) | >= 45 | 67.9 | 66.5 | 67.1 | 68.7 | 69.3 |
-| loop_pm, own: worst loop, both modes (deg) | >= 45 | 51.8 | 53.9 | 54.8 | 48.3 | 49.0 |
-| loop_gm, own: worst loop, both modes (dB) | >= 10 | 16.5 | 17.1 | 17.4 | 15.1 | 15.5 |
-| switch_fast, own: kicks from 1 us after speed rises (ns) | <= 60 | 20.3 | 24.3 | 21.7 | 19.2 | 18.1 |
-| switch_lp, own: kicks from 10 us after speed falls (ns) | <= 600 | 96 | 118 | 100 | 139 | 81 |
+| fast_settle, settling to 1 mV, fast mode (ns) | <= 60 | 18.1 (20.3) | 20.6 (24.1) | 18.5 (21.9) | 17.7 (19.2) | 16.6 (18.1) |
+| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 107 (96) | 136 (118) | 119 (101) | 100 (140) | 89 (80) |
+| pm_fast, phase margin with 22 pF (deg) | >= 45 | 68.3 (69.0) | 67.4 (67.9) | 68.2 (68.7) | 67.9 (68.7) | 68.7 (69.6) |
+| pm_lp (deg) | >= 45 | 67.4 (67.9) | 66.1 (66.5) | 66.7 (67.1) | 68.1 (68.7) | 68.7 (69.3) |
+| loop_pm, own: worst loop, both modes (deg) | >= 45 | 53.0 (51.8) | 55.4 (53.9) | 56.3 (54.8) | 49.2 (48.3) | 49.9 (49.0) |
+| loop_gm, own: worst loop, both modes (dB) | >= 10 | 16.0 (16.5) | 16.6 (17.1) | 16.9 (17.4) | 14.7 (15.1) | 14.9 (15.5) |
+| switch_fast, own: kicks from 1 us after speed rises (ns) | <= 60 | 18.2 (20.3) | 21.0 (24.3) | 18.5 (21.7) | 17.8 (19.2) | 16.5 (18.1) |
+| switch_lp, own: kicks from 10 us after speed falls (ns) | <= 600 | 108 (96) | 137 (118) | 119 (100) | 99 (139) | 89 (81) |
 | bg_pm, bandgap loop (deg) | >= 45 | 76.0 | 76.8 | 77.5 | 74.1 | 74.8 |
 | idd_fast (mA) | <= 1.1 | 0.804 | | | | |
 | idd_lp (mA) | <= 0.3 | 0.208 | | | | |
 | vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 0.9996 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
 
-At tt: vref_sigma 2.16 mV over 40 samples, vref_trimmed within -1.17 to
-+1.22 mV and trim_window at most 2.74 mV (tt, ss_cold and ff_hot, ten
-samples each), tc 6.0 ppm/C (5.7 to 19.3 ppm/C over 20 samples), noise
-13.3 uVrms, startup within 4.9 us of the ramp's end, npn_vce at most
+The drawn buffer alone (signoff/buffer.toml, runs/2026-12-25_layout,
+buffer.txt) ends `SIGNOFF PASS`: DRC clean, LVS matched, and buffer_pm
+66.1 deg at ss_cold to 68.6 deg with Magic's own extracted netlist; the
+planted layout fault (a pair unit with the other input on its gate,
+tests/faults/pair_gate.patch) is caught by LVS. The core is 245.3 um by
+349.1 um (85,648 um2) with 2,144 fF of extracted wiring capacitance, its
+worst distance from N+ to a substrate tie is 11.4 um (LU.b, at most 20)
+and no space beside a wide line is below 0.8 um (layout/rules.py,
+rules.txt).
+
+At tt: vref_sigma 1.97 mV over 40 samples (2.16 mV on the schematic; the
+joined netlist has other devices, the 48 output units as one, so every
+sample draws another mismatch), vref_trimmed within -1.18 to
++1.24 mV and trim_window at most 2.71 mV (tt, ss_cold and ff_hot, ten
+samples each), tc 6.0 ppm/C (5.6 to 19.4 ppm/C over 20 samples), noise
+13.3 uVrms, startup within 4.8 us of the ramp's end, npn_vce at most
 0.69 V. Each loop broken alone (stab): the Miller loop has the least
-margin, 48.3 to 54.8 deg and 15.1 to 17.4 dB in fast mode, 51.3 to 56.7
-deg in low power; the TCFC loop 72.0 to 79.6 deg and 32.7 to 35.9 dB.
-Supply rejection at 10 kHz, 1 MHz and 10 MHz is 64.3, 27.0 and 2.7 dB in
-fast mode and 51.3, 6.3 and -0.4 dB in low power at tt (psrr); at 10 MHz
-in fast mode it stays far from the own stretch row's 20 dB (1.5 to 4.2 dB
+margin, 49.2 to 56.3 deg and 14.7 to 16.9 dB in fast mode, 52.1 to 58.3
+deg in low power; the TCFC loop 69.3 to 73.6 deg in fast mode and 64.1 to
+68.1 deg in low power (72.0 to 76.3 on the schematic), 35.0 to 37.2 dB.
+Supply rejection at 10 kHz, 1 MHz and 10 MHz is 64.3, 27.0 and 2.4 dB in
+fast mode and 51.4, 6.0 and -0.8 dB in low power at tt (psrr); at 10 MHz
+in fast mode it stays far from the own stretch row's 20 dB (1.1 to 3.9 dB
 over the corners), with three recorded attempts in
 runs/2026-12-25_psrr_attempts and the reason in the design notes ("Supply
 ripple at the conversion clock"). The planted start-up fault (the
 pull-up's gate on vdd, tests/faults/startup.patch) is caught by the
 startup row.
 
-Against the first complete reference (runs/2026-12-25_first_reference):
-idd_fast rose from 0.73 to 0.80 mA at tt and to 1.05 mA at ff_hot (limit
-1.1), because the bias generator's master copies the whole 41 uA sink in
-fast mode and feeds four slaves, 81 uA in all (design notes, "Bias lines
-that moved apart on a mode change"); lp_settle at ff_cold rose from 85 to
-140 ns and fell from 110 to 96 ns at tt. Every operating point now starts
+The extracted buffer settles faster in fast mode than the schematic with
+its estimated loads did, and up to 18 ns slower in low-power mode at tt,
+ss_cold and ss_hot. The first drawn cut lost 19 deg of the Miller loop's
+margin to long tracks on v1, a and v2 (design notes, "The first drawn
+buffer"), and Magic's netlist, a transistor for every finger, made the
+sign-off 1.7 times slower until the fingers were joined ("Every finger a
+transistor"). The whole-reference sign-off took 91 CPU minutes (the
+longest are mode_switch, 21, trim, 15, and tc, 12; bench_times.txt), 14
+minutes on 8 cores with the start-up fault. Every operating point starts
 from a generated guess (design notes, "Every operating point stepped
-gmin"): no run reaches ngspice's transient fallback, and the sign-off
-took 99 CPU minutes instead of 210 (bench_times.txt in the record; the
-longest are mode_switch, 22, trim, 17, and top_fast, 13), 15 minutes on 8
-cores with the start-up fault; the own tests take under 2 minutes. The trim
-search chose the full sweep's code at all ten samples at tt
-(runs/2026-12-25_trim_sweep_tt, compare.txt).
+gmin"), and no run reached ngspice's transient fallback. Against the first
+complete reference (runs/2026-12-25_first_reference): idd_fast rose from
+0.73 to 0.80 mA at tt and to 1.05 mA at ff_hot (limit 1.1), because the
+bias generator's master copies the whole 41 uA sink in fast mode and feeds
+four slaves, 81 uA in all (design notes, "Bias lines that moved apart on a
+mode change"). The trim search chose the full sweep's code at all ten
+samples at tt (runs/2026-12-25_trim_sweep_tt, compare.txt, schematic).
 
-Crossings (runs/2026-12-25_crossings, schematic, eight corners: ss at
+Crossings (runs/2026-12-25_crossings, before the layout, schematic, eight corners: ss at
 3.6 V and -40 C, ff at 3.0 V and 85 C, sf and fs at both temperature ends,
 ss with bcs passives and bipolars, ff with wcs): every row met.
 fast_settle 18.6 to 23.5 ns, lp_settle 81 to 155 ns, pm_fast 67.9 to 69.6
