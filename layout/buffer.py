@@ -1,11 +1,4 @@
-"""TCFC buffer core of blaref, drawn from the kit's PCells.
-
-Run with `klayout -zz -r layout/buffer.py -rd gds=build/gds/buffer.gds`, with KLAYOUT_PATH
-set to the kit's klayout folder. Every device row has a gate channel below it and a
-source/drain channel above it, each a set of Metal3 tracks, one per net. Metal2 drops
-join the fingers to their tracks, and each net has one Metal4 spine at the right edge
-that joins its tracks across the rows.
-"""
+"""blaref's TCFC buffer core from the kit's PCells (klayout -zz -r layout/buffer.py -rd gds=PATH)."""
 
 import os
 
@@ -23,7 +16,6 @@ POLY = layout.layer(5, 0)
 CONT = layout.layer(6, 0)
 METAL1 = layout.layer(8, 0)
 METAL2 = layout.layer(10, 0)
-PSD = layout.layer(14, 0)
 VIA1 = layout.layer(19, 0)
 VIA2 = layout.layer(29, 0)
 METAL3 = layout.layer(30, 0)
@@ -38,6 +30,8 @@ METAL5 = layout.layer(67, 0)
 TOPVIA1 = layout.layer(125, 0)
 TOPMETAL1 = layout.layer(126, 0)
 
+# every net gets a labelled spine, the inner ones too, so that the extracted
+# netlist keeps the schematic's names
 PORTS = ["vdd", "vss", "inp", "inn", "out", "vbp_tail", "vbn_sink", "vbn_casc", "vbp_casc",
          "vbp_tcfc", "vbp_cg", "fastb", "v1", "c1", "x", "c2"]
 INNER = ["tail", "fa", "fb", "m", "ma", "mb", "a", "v2"]
@@ -75,7 +69,9 @@ def via(layer, x, y, size):
 
 
 class Channel:
-    """Metal3 tracks between two device rows, one a net, bottom up."""
+    """Metal3 tracks between two device rows, one a net, bottom up. Metal2 drops
+    join fingers and gate bars to them, and each net's Metal4 spine at the right
+    edge joins its tracks across the rows."""
 
     def __init__(self, y, nets):
         self.y = {}
@@ -224,35 +220,35 @@ def unit(w, l, ng, d, g, s):
     return (w, l, ng, d, g, s)
 
 
-def dummy(kind, w, l, ng, rail):
+def dummy(w, l, ng, rail):
     return (w, l, ng, rail, rail, rail)
 
 
 # sinks MN3A/B: 6 fingers each of 10u/24u, common centroid over two rows
 sink_a = unit(10, 24, 1, "fa", "vbn_sink", "vss")
 sink_b = unit(10, 24, 1, "fb", "vbn_sink", "vss")
-sink_dummy = dummy("n", 10, 24, 1, "vss")
+sink_dummy = dummy(10, 24, 1, "vss")
 sink_rows = [[sink_dummy] + [sink_a, sink_b] * 3 + [sink_dummy],
              [sink_dummy] + [sink_b, sink_a] * 3 + [sink_dummy]]
 
 # cascodes MN5A/B interdigitated, class-AB mirror MN10/MN13, output NMOS MNO
 casc_a = unit(5, 0.5, 1, "m", "vbn_casc", "fa")
 casc_b = unit(5, 0.5, 1, "v1", "vbn_casc", "fb")
-nmos_row = ([dummy("n", 5, 0.5, 1, "vss")] + [casc_a, casc_b] * 3 + [casc_b, casc_a] * 3
-            + [dummy("n", 5, 0.5, 1, "vss"), unit(5, 0.5, 1, "a", "a", "vss")]
-            + [unit(5, 0.5, 1, "v2", "a", "vss")] * 6 + [dummy("n", 5, 0.5, 1, "vss")])
-output_nmos = [dummy("n", 10, 0.5, 1, "vss"), unit(10, 0.5, 8, "out", "v2", "vss"),
-               dummy("n", 10, 0.5, 1, "vss")]
+nmos_row = ([dummy(5, 0.5, 1, "vss")] + [casc_a, casc_b] * 3 + [casc_b, casc_a] * 3
+            + [dummy(5, 0.5, 1, "vss"), unit(5, 0.5, 1, "a", "a", "vss")]
+            + [unit(5, 0.5, 1, "v2", "a", "vss")] * 6 + [dummy(5, 0.5, 1, "vss")])
+output_nmos = [dummy(10, 0.5, 1, "vss"), unit(10, 0.5, 8, "out", "v2", "vss"),
+               dummy(10, 0.5, 1, "vss")]
 
 # input pair MP1A/B: four units of ten 10u/1u fingers each side, ABBA over BAAB
 pair_a = unit(10, 1, 10, "fa", "inn", "tail")
 pair_b = unit(10, 1, 10, "fb", "inp", "tail")
-pair_dummy = dummy("p", 10, 1, 2, "tail")
+pair_dummy = dummy(10, 1, 2, "tail")
 pair_rows = [[pair_dummy, pair_a, pair_b, pair_b, pair_a, pair_dummy],
              [pair_dummy, pair_b, pair_a, pair_a, pair_b, pair_dummy]]
 
 # tail MP0, cascodes MP8A/B interdigitated, MP9, MP11, MP12
-pdummy = dummy("p", 10, 0.5, 1, "vdd")
+pdummy = dummy(10, 0.5, 1, "vdd")
 pmos_row = ([pdummy, unit(10, 2, 4, "tail", "vbp_tail", "vdd"), pdummy]
             + [unit(10, 0.5, 2, "m", "vbp_casc", "ma"), unit(10, 0.5, 2, "v1", "vbp_casc", "mb")] * 2
             + [unit(10, 0.5, 2, "v1", "vbp_casc", "mb"), unit(10, 0.5, 2, "m", "vbp_casc", "ma")] * 2
@@ -262,7 +258,7 @@ pmos_row = ([pdummy, unit(10, 2, 4, "tail", "vbp_tail", "vdd"), pdummy]
 # mirror MP7A/B: four units of two 25u/14u fingers each side, ABBA over BAAB
 mirror_a = unit(25, 14, 2, "ma", "m", "vdd")
 mirror_b = unit(25, 14, 2, "mb", "m", "vdd")
-mirror_dummy = dummy("p", 25, 14, 1, "vdd")
+mirror_dummy = dummy(25, 14, 1, "vdd")
 mirror_rows = [[mirror_dummy, mirror_a, mirror_b, mirror_b, mirror_a, mirror_dummy],
                [mirror_dummy, mirror_b, mirror_a, mirror_a, mirror_b, mirror_dummy]]
 
@@ -328,6 +324,8 @@ for top_net, bottom_net, size in caps:
 
 # ---- spines: Metal4, one a net, joined to every track of the net ----
 
+if sorted(SPINE_ORDER) != sorted(PORTS + INNER):
+    raise SystemExit("the spines are not the buffer's nets")
 spine_x = max(row.right for row in rows) + 2.0
 for net in SPINE_ORDER:
     width = WIDE.get(net, TRACK)

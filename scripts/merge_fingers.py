@@ -37,10 +37,9 @@ def lines_of(text):
 def merge(text):
     out = []
     devices = {}
-    order = []
     for line in lines_of(text):
         fields = line.split()
-        if not fields or not fields[0][0] in "Xx" or len(fields) < 6 or fields[5] not in MOS:
+        if not fields or fields[0][0] not in "Xx" or len(fields) < 6 or fields[5] not in MOS:
             out.append(line)
             continue
         name, drain, gate, source, bulk, model = fields[:6]
@@ -62,7 +61,6 @@ def merge(text):
         if key not in devices:
             devices[key] = {"name": name, "drain": drain, "source": source, "ng": 0,
                             "sums": dict.fromkeys(SUMMED, 0.0), "rest": {}}
-            order.append(key)
             out.append(key)
         device = devices[key]
         swapped = drain != device["drain"]
