@@ -123,7 +123,8 @@ rows. No two drops share an x in a channel, so no net can short another.
        dummy at each row end
    * - pair MP1A/B, two rows, own NWell on tail
      - four units of ten 10u/1u fingers a side, ABBA over BAAB, dummies on
-       tail at the row ends
+       tail at the row ends; every unit's gate bar drops at its centre to
+       the inn or inp track of the gate channel below
    * - mirror MP7A/B, two rows
      - four units of two 25u/14u fingers a side, ABBA over BAAB, dummies
    * - MP0, MP8A/B, MP9, MP11, MP12
@@ -157,11 +158,12 @@ simulates that netlist, which signoff matches against the schematic
 again. At tt it moves stab's margins by at most 0.3 deg and fast settling
 from 18.08 to 18.17 ns against Magic's own netlist
 (runs/2026-12-25_layout, merged_tt.txt); signoff/buffer.toml keeps
-Magic's. The bench
-bufstab runs the buffer alone as a follower with 22 pF, its bias from the
-biasgen and bandgap cells and vset through two rppd that stand for the
-scaling stage's 25 kOhm, and prints the worse mode's phase margin. Our own
-script layout/rules.py measures LU.b (largest distance from N+ outside a
+Magic's.
+
+The bench bufstab runs the buffer alone as a follower with 22 pF, its bias
+from the biasgen and bandgap cells and vset through two rppd that stand for
+the scaling stage's 25 kOhm, and prints the worse mode's phase margin. Our
+own script layout/rules.py measures LU.b (largest distance from N+ outside a
 well to a substrate tie, at most 20 um) and the spacing beside wide metal
 (M1.e, Mn.e, M1.f, Mn.f, and the TopMetal2 rule), and prints the worst of
 each.

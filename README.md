@@ -104,17 +104,16 @@ four slaves, 81 uA in all (design notes, "Bias lines that moved apart on a
 mode change"). The trim search chose the full sweep's code at all ten
 samples at tt (runs/2026-12-25_trim_sweep_tt, compare.txt, schematic).
 
-Crossings (runs/2026-12-25_crossings, before the layout, schematic, eight corners: ss at
-3.6 V and -40 C, ff at 3.0 V and 85 C, sf and fs at both temperature ends,
-ss with bcs passives and bipolars, ff with wcs): every row met.
-fast_settle 18.6 to 23.5 ns, lp_settle 81 to 155 ns, pm_fast 67.9 to 69.6
-deg, pm_lp 66.6 to 69.3 deg, loop_pm 49.5 to 53.5 deg, loop_gm 15.3 to
-17.3 dB, switch_fast 18.5 to 24.1 ns, switch_lp 82 to 155 ns, idd_fast up
-to 1.034 mA (ff at 3.0 V and 85 C), startup within 4.3 us of the ramp's
-end, npn_vce at most 0.69 V, psrr at 10 kHz 62.7 to 65.8 dB. At the first
-try stab and mode_switch ran past their minutes with more ngspice runs
-than cores; they were repeated with more time and in parts (the record's
-command.txt).
+Crossings (runs/2026-12-25_layout/crossings, extracted buffer, eight
+corners: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, sf and fs at both
+temperature ends, ss with bcs passives and bipolars, ff with wcs): every
+row met. fast_settle 17.0 to 20.2 ns, lp_settle 90 to 134 ns, pm_fast
+67.4 to 68.7 deg, pm_lp 66.2 to 68.6 deg, loop_pm 50.4 to 55.0 deg,
+loop_gm 14.8 to 16.8 dB, switch_fast 17.0 to 20.8 ns, switch_lp 90 to
+134 ns, idd_fast up to 1.034 mA and idd_lp up to 0.256 mA (ff at 3.0 V and
+85 C), startup within 4.2 us of the ramp's end, npn_vce at most 0.69 V,
+psrr at 10 kHz 62.7 to 65.7 dB. The schematic's crossings before the
+layout are in runs/2026-12-25_crossings.
 
 ## Use
 
