@@ -41,8 +41,8 @@ $(GDS): layout/buffer.py
 	klayout -zz -r layout/buffer.py -rd gds=$@
 
 # Magic's netlist of the buffer has every finger as a device; the whole
-# reference simulates it with the parallel fingers joined, which halves the
-# sign-off's time (signoff checks that it matches the schematic)
+# reference simulates it with the parallel fingers joined, which takes 40% off
+# the sign-off's time (signoff checks that it matches the schematic)
 $(MERGED): $(GDS) build/netlist/buffer.spice scripts/merge_fingers.py
 	signoff extract signoff/buffer.toml buffer
 	$(PYTHON) scripts/merge_fingers.py build/extracted/buffer.spice $@
