@@ -83,12 +83,13 @@ class Channel:
         self.top = y
         channels.append(self)
 
-    def drop(self, net, x, via_y, width=0.3):
-        """Metal2 from a Via1 at via_y to the track of net, with its Via2."""
+    def drop(self, net, x, via_y, width=0.3, metal=METAL2, cut=VIA2, end=0.15):
+        """Metal2 from a Via1 at via_y to the track of net, with its Via2 (or
+        another metal down from the via above it, with that metal's via)."""
         y = self.y[net]
-        step = 0.15 if y > via_y else -0.15
-        rect(METAL2, x - width / 2, via_y - step, x + width / 2, y + step)
-        via(VIA2, x, y, 0.19)
+        step = end if y > via_y else -end
+        rect(metal, x - width / 2, via_y - step, x + width / 2, y + step)
+        via(cut, x, y, 0.19)
         self.left[net] = min(self.left.get(net, x), x)
 
 
@@ -307,9 +308,7 @@ for top_net, bottom_net, size in caps:
     tab = x + 1.0
     rect(METAL5, tab - 0.5, cap_y - 3.0, tab + 0.5, cap_y - 0.6)
     via(VIA4, tab, cap_y - 2.5, 0.19)
-    rect(METAL4, tab - 0.3, cap_y - 2.25, tab + 0.3, cap_channel.y[bottom_net] - 0.25)
-    via(VIA3, tab, cap_channel.y[bottom_net], 0.19)
-    cap_channel.left[bottom_net] = min(cap_channel.left.get(bottom_net, tab), tab)
+    cap_channel.drop(bottom_net, tab, cap_y - 2.5, 0.6, METAL4, VIA3, 0.25)
 
     # top plate: TopMetal1 out of the plate, TopVia1 to a Metal5 island, then down
     pad = x + size - 1.46
@@ -317,9 +316,7 @@ for top_net, bottom_net, size in caps:
     rect(METAL5, pad - 0.6, cap_y - 4.0, pad + 0.6, cap_y - 2.0)
     via(TOPVIA1, pad, cap_y - 3.0, 0.42)
     via(VIA4, pad, cap_y - 3.7, 0.19)
-    rect(METAL4, pad - 0.3, cap_y - 3.45, pad + 0.3, cap_channel.y[top_net] - 0.25)
-    via(VIA3, pad, cap_channel.y[top_net], 0.19)
-    cap_channel.left[top_net] = min(cap_channel.left.get(top_net, pad), pad)
+    cap_channel.drop(top_net, pad, cap_y - 3.7, 0.6, METAL4, VIA3, 0.25)
     x += size + 4.0
 
 # ---- spines: Metal4, one a net, joined to every track of the net ----
@@ -334,8 +331,7 @@ for net in SPINE_ORDER:
     for channel in channels:
         if net in channel.left:
             track_y = channel.y[net]
-            half = WIDE.get(net, TRACK) / 2
-            rect(METAL3, channel.left[net] - 0.3, track_y - half, x + width / 2, track_y + half)
+            rect(METAL3, channel.left[net] - 0.3, track_y - width / 2, x + width / 2, track_y + width / 2)
             for offset in ([0.0] if width < 1 else [-0.5, 0.0, 0.5]):
                 via(VIA3, x + offset, track_y, 0.19)
             ys.append(track_y)

@@ -60,7 +60,8 @@ def merge(text):
         key = (model, gate, bulk, pair, params["l"], params["w"])
         if key not in devices:
             devices[key] = {"name": name, "drain": drain, "source": source, "ng": 0,
-                            "sums": dict.fromkeys(SUMMED, 0.0), "rest": {}}
+                            "sums": dict.fromkeys(SUMMED, 0.0),
+                            "rest": {k: v for k, v in params.items() if k not in SUMMED}}
             out.append(key)
         device = devices[key]
         swapped = drain != device["drain"]
@@ -69,7 +70,6 @@ def merge(text):
             if source_field in params:
                 device["sums"][field] += number(params[source_field])
         device["ng"] += 1
-        device["rest"] = {k: v for k, v in params.items() if k not in SUMMED}
 
     text_out = []
     for item in out:

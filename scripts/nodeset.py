@@ -75,10 +75,11 @@ def read_raw(path):
             name = name[2:-1]
         elif "(" in name:
             continue   # branch currents
-        if "#" in name or not (name == "vref" or name.startswith("xref.")) or name in TIED:
-            continue   # device-internal nodes, the bench's own and tied ones
-        if name.rsplit(".", 1)[-1].isdigit():
-            continue   # a subcircuit device's own node (xcm1.1), which an extracted cell renames
+        # device-internal nodes (a#b, and a subcircuit device's own xcm1.1,
+        # which an extracted cell renames), the bench's own and tied ones
+        internal = "#" in name or name.rsplit(".", 1)[-1].isdigit()
+        if internal or not (name == "vref" or name.startswith("xref.")) or name in TIED:
+            continue
         nodes[name] = value
     if not nodes:
         raise SystemExit(f"{path}: no node of the reference")
