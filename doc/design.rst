@@ -146,6 +146,12 @@ track lies between a and v2. The first cut ran every row from the left
 edge, and the extra load on a, v2 and v1 cut the Miller loop's margin to
 33 deg (design notes, "The first drawn buffer").
 
+The script fills the space left of the upper rows with capacitors in the
+order of its list. A capacitor that does not fit there goes in a line above
+the top row, and each such line has a channel of its own whose tracks run
+to the spines. All four capacitors fit beside the rows, so the core has no
+line above the top row.
+
 signoff checks the layout in signoff/buffer.toml: the kit's DRC, LVS with
 Magic and netgen, and capacitance extraction, after which the extracted
 netlist replaces the schematic in every whole-reference bench. Magic writes

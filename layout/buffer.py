@@ -275,20 +275,39 @@ SPINE_ORDER = ["a", "vss", "x", "v2", "vdd", "v1", "out", "m", "fa", "fb", "tail
 
 # top plate first
 caps = [("inp", "fastb", 4.7), ("vbp_cg", "vss", 36.5), ("c2", "out", 21.6), ("c1", "out", 36.5)]
-cap_nets = {net for cap in caps for net in cap[:2]}
+
+
+def fill(caps, room):
+    """The capacitors, in order, that fit a line from x = 2 to room, and the rest."""
+    line, rest = [], []
+    x = 2.0
+    for cap in caps:
+        if x + cap[2] + 4.0 <= room:
+            line.append(cap)
+            x += cap[2] + 4.0
+        else:
+            rest.append(cap)
+    return line, rest
+
+
+def cap_nets(line):
+    return {net for cap in line for net in cap[:2]}
+
 
 # The rows are right-aligned on the spines. The second stage (pmos_row,
 # nmos_row) sits between the mirror and the output stage, which keeps a, v2
 # and v1 short. The capacitors take the space left of the rows above the
-# mirror, on tracks of the channel above it.
+# mirror, on tracks of the channel above it, and those that do not fit there
+# go in lines above the top row.
 mirror = [Row("p", units, well="vdd") for units in mirror_rows]
-mirror[-1].extra = cap_nets
 upper = ([Row("p", pmos_row, well="vdd"), Row("n", nmos_row), Row("n", output_nmos)]
          + [Row("p", units, well="vdd") for units in output_pmos])
 rows = ([Row("n", units) for units in sink_rows]
         + [Row("p", units, well="tail") for units in pair_rows] + mirror + upper)
 
 right = max(row.width for row in rows)
+beside, shelf = fill(caps, right - max(row.width for row in upper) - 2.0)
+mirror[-1].extra = cap_nets(beside)
 y = 0.0
 for row in rows:
     # wells of different nets stay 1.8 um apart (NW.b1): the channels between rows do that
@@ -296,28 +315,39 @@ for row in rows:
 
 # ---- capacitors, top plate on the first net, with their channel below ----
 
-cap_channel = mirror[-1].above
-cap_y = cap_channel.top + 6.0
-x = 2.0
-if x + sum(cap[2] + 4.0 for cap in caps) > min(row.x0 for row in upper) - 2.0:
-    raise SystemExit("the capacitors do not fit beside the upper rows")
-for top_net, bottom_net, size in caps:
-    pcell("cmim", x, cap_y, w=f"{size}u", l=f"{size}u")
+def place_caps(line, channel):
+    """Draws a line of capacitors above channel and returns the top of the tallest."""
+    cap_y = channel.top + 6.0
+    x = 2.0
+    for top_net, bottom_net, size in line:
+        pcell("cmim", x, cap_y, w=f"{size}u", l=f"{size}u")
 
-    # bottom plate: a Metal5 tab down to Via4, Metal4 to the track
-    tab = x + 1.0
-    rect(METAL5, tab - 0.5, cap_y - 3.0, tab + 0.5, cap_y - 0.6)
-    via(VIA4, tab, cap_y - 2.5, 0.19)
-    cap_channel.drop(bottom_net, tab, cap_y - 2.5, 0.6, METAL4, VIA3, 0.25)
+        # bottom plate: a Metal5 tab down to Via4, Metal4 to the track
+        tab = x + 1.0
+        rect(METAL5, tab - 0.5, cap_y - 3.0, tab + 0.5, cap_y - 0.6)
+        via(VIA4, tab, cap_y - 2.5, 0.19)
+        channel.drop(bottom_net, tab, cap_y - 2.5, 0.6, METAL4, VIA3, 0.25)
 
-    # top plate: TopMetal1 out of the plate, TopVia1 to a Metal5 island, then down
-    pad = x + size - 1.46
-    rect(TOPMETAL1, pad - 1.0, cap_y + 0.46 + 1.0, pad + 1.0, cap_y - 4.0)
-    rect(METAL5, pad - 0.6, cap_y - 4.0, pad + 0.6, cap_y - 2.0)
-    via(TOPVIA1, pad, cap_y - 3.0, 0.42)
-    via(VIA4, pad, cap_y - 3.7, 0.19)
-    cap_channel.drop(top_net, pad, cap_y - 3.7, 0.6, METAL4, VIA3, 0.25)
-    x += size + 4.0
+        # top plate: TopMetal1 out of the plate, TopVia1 to a Metal5 island, then down
+        pad = x + size - 1.46
+        rect(TOPMETAL1, pad - 1.0, cap_y + 0.46 + 1.0, pad + 1.0, cap_y - 4.0)
+        rect(METAL5, pad - 0.6, cap_y - 4.0, pad + 0.6, cap_y - 2.0)
+        via(TOPVIA1, pad, cap_y - 3.0, 0.42)
+        via(VIA4, pad, cap_y - 3.7, 0.19)
+        channel.drop(top_net, pad, cap_y - 3.7, 0.6, METAL4, VIA3, 0.25)
+        x += size + 4.0
+    return cap_y + max(cap[2] for cap in line)
+
+
+if beside:
+    place_caps(beside, mirror[-1].above)
+
+# lines above the top row, each on a channel of its own that runs to the spines
+while shelf:
+    line, shelf = fill(shelf, right)
+    if not line:
+        raise SystemExit(f"a capacitor of {shelf[0][2]} um is wider than the rows")
+    y = place_caps(line, Channel(y, order(cap_nets(line), SPINE_ORDER))) + 2.0
 
 # ---- spines: Metal4, one a net, joined to every track of the net ----
 
