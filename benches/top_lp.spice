@@ -32,6 +32,8 @@ if state_ok
   save v(vref) v(xadc.top) v(xref.xcore.vset) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) i(vvdd)
   save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
   tran 1n $&tstop 0 $&tstep
+  * vref and the sampling plate, for the model bench and the datasheet's curves
+  wrdata kicks.txt v(vref) v(xadc.top)
 .include $ROOT/benches/kicks.inc
 end
 .endc

@@ -197,6 +197,120 @@ each.
 The schematic carries no estimated wire loads any more: the extraction has
 the real ones.
 
+Real-number model
+-----------------
+
+model/blaref.sv models the reference as the transistors show it at one
+corner, with the IP's pins (speed, trim[4:0], vref as a real) and a kick
+port, i_load, the current that the ADC's sampling network draws from vref.
+Every parameter comes from block simulations at the same corner, which the
+model bench runs and model/fit.py reduces to model/blaref_params.svh. The
+model steps every 20 ps.
+
+vref is the decap node. The buffer is its closed-loop output admittance
+Y(s), the current it returns per volt of error e = vtarget - vref, with
+vtarget the static vref of the pins' mode and code::
+
+    C dvref/dt = min(Y_N(s) e, I_q) + max(Y_P(s) e, -I_q) - i_load
+    vtarget    = vset0 + sum of the trim bits' steps + offset(mode)
+
+Y_N is the part that flows through the sink device MNO and Y_P the rest, so
+that Y_N + Y_P is the whole admittance. Below the loop bandwidth about 97%
+of the output current flows through MNO. A kick asks the buffer to source,
+which MNO can do only down to zero current, so Y_N stops at its quiescent
+current I_q. Beyond that only the output PMOS can add current, and it
+follows v1, which is slow. This limit is what slows a full kick: at tt a
+small kick (the plate reset to 0.9 V) recovers as the linear Y(s) predicts,
+while a full one takes 2 ns longer and overshoots more, and with the limit
+the model follows the full kick within 3 mV. The limit also sets the slew
+rate, I_q over the 22 pF (20 V/us in fast mode at tt, 2.1 V/us in low
+power). The path states keep integrating while a path is held at its limit,
+as v2 does in the circuit, so the overshoot after a large kick grows.
+
+Each admittance is a sum of pole-residue sections, one shared pole set for
+the two paths of a mode, and each section is stepped exactly for an error
+held over a step. The closed loop's poles with the 22 pF on vref are printed
+by the bench; at tt the least damped pair is at 98 MHz with a damping of
+0.49 in fast mode and at 25 MHz with 0.43 in low power.
+
+The speed pin moves the buffer between the two modes' admittances. Both
+modes' paths run on the same error and their currents are weighted by the
+bias lines' progress, which is the supply current's share of its way after
+an edge in the block simulation. The same simulation gives vref's excursion
+after the edge (101 mV up on a rise and 51 mV down on a fall at tt), which
+the model adds to vtarget. Once a mode has handed over fully, its sections
+rest at zero, which is their state in a loop in balance.
+
+model/adc_load.sv is the ADC's sampling network of benches/adc_load.spice:
+the plate (Cs) through an NMOS switch to vref and a second one to its reset
+voltage, each a square law with mobility reduction (beta, Vt, theta), and
+gates that ramp in 1 ns as the bench clock's do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - block simulation
+     - what it gives
+     - deck
+   * - static
+     - vset and vref at code 0 in both modes and at each single trim bit in
+       fast mode: vset0, the five steps and each mode's offset
+     - model/static.spice
+   * - admittance
+     - AC from 10 Hz to 3 GHz with vref driven through 1 F (free at DC), the
+       buffer's vss brought out through a sense source: Y = Y_N + Y_P in
+       both modes, and the decap's capacitance
+     - model/admittance.spice, model/sense.inc
+   * - limit
+     - a current pulse out of vref of 2.5 times the buffer's vss current:
+       MNO turns off, and the drop of the vss current is I_q
+     - model/limit.spice
+   * - switch
+     - the plate charging from 0 V on a stiff 1.0 V: Cs from the charge, and
+       beta, Vt and theta by least squares on the current
+     - model/switch.spice
+   * - bias
+     - the speed pin rising and falling with the plate held: the supply
+       current's progress and vref's excursion on a 5 ns grid for 2.56 us
+     - model/bias.spice
+
+The vector fit (model/fit.py) relocates the poles by least squares with
+each response weighted for relative error, and takes the fewest pole pairs
+that bring both paths within 1% from 10 Hz to 3 GHz (8 to 10 sections a
+mode). A fit that never gets there, an unstable closed loop, a switch fit
+more than 10% off the peak current and a block whose state check fails all
+stop the bench.
+
+The model bench (model/bench.py, the command bench ``model``) runs the
+block simulations through the sign-off's header and netlist, fits, runs the
+model under Icarus on top_fast's kicks (20 kicks at 10 MHz from 0.5 us, the
+plate from 0 V, read from benches/top_fast.spice itself) and then runs
+top_fast on the transistors. model/settle.py measures both as top_fast does:
+against the static vref before the first kick, the worst of the first kick
+and the last eight. Its reading of the transistors must agree with
+top_fast's own within one maximum step. It prints settle_ns (the model's
+own settling, held by the row model_settle), tran_settle_ns and
+settle_err_pct (row model_agree), and the fitted parameters. Where top_fast
+judges no settling, there is no comparison and model_agree fails for want of
+its figure, while the model's own figures stand. Unlike kicks.inc, which
+asks the filled plate to be within 2 mV of the static vref, settle.py asks
+for 10%, so a model that rings through the whole vref phase is still judged.
+
+The long records (``make record-kicks``, ``make record-switch``) fit the
+model at tt and run it on 10,000 fast-mode kicks whose charge follows a
+fixed-seed code sequence (model/records.py: 12-bit codes, the plate left at
+vref (1 - code/4096) by each conversion), and on the speed pin going from
+low power to fast and back while kicks run.
+
+The planted circuit fault for the model is Cm2 sized for a tenth of its
+value (tests/faults/cm2.patch). Cm1 ten times too large, the slip first
+planned, leaves fast settling within 60 ns at every corner (16.9 to 24.8 ns
+on the model, 17.9 to 24.8 ns on the transistors), because the kick is
+taken up by the output stage's local loops, which a larger Cm1 only makes
+stronger; Cm2 ten times too large leaves it within too. Both trials are in
+runs/2026-12-26_fault_trials.
+
 Level shifters
 --------------
 

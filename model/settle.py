@@ -1,0 +1,69 @@
+"""Kick settling as top_fast and top_lp measure it (benches/kicks.inc and
+kick_loop.inc): against the static vref before the first kick, over the
+first kick and the last few."""
+
+import numpy as np
+
+
+class SettleError(Exception):
+    pass
+
+
+def static_vref(time, vref, first_kick):
+    """Mean of vref from half the time before the first kick to 5 ns before it."""
+    window = (time >= first_kick/2) & (time <= first_kick - 5e-9)
+    if window.sum() < 2:
+        raise SettleError("too few samples before the first kick")
+    return float(np.mean(vref[window]))
+
+
+def kick_settle(time, vref, plate, start, tref, static, step, tolerance=1e-3):
+    """Time from the switch edge at start until vref stays within tolerance
+    of static, bounded above by one maximum step: the last sample outside
+    the band within the vref phase, plus step. The plate must have gone from
+    ground to vref and vref must have dipped at least 10 mV, or there was
+    no kick to judge. kick_loop.inc asks the filled plate to be within 2 mV
+    of the static vref; here it must be within 10%, which is the same test
+    wherever vref has settled and still judges a kick that rings through the
+    whole phase."""
+    window = (time >= start) & (time <= start + tref)
+    if window.sum() < 2:
+        raise SettleError(f"no samples in the kick at {start*1e9:.1f} ns")
+    before = (time >= start - 2e-9) & (time <= start)
+    filled = (time >= start + tref - 3e-9) & (time <= start + tref - 1e-9)
+    if not before.any() or not filled.any():
+        raise SettleError(f"no plate samples around the kick at {start*1e9:.1f} ns")
+    plate_low = float(np.max(np.abs(plate[before])))
+    plate_high = float(np.min(plate[filled]))
+    dip = static - float(np.min(vref[window]))
+    if plate_low >= 5e-3 or plate_high <= 0.9*static or dip < 10e-3:
+        raise SettleError(f"kick at {start*1e9:.1f} ns moved vref by {dip*1e3:.2f} mV and the plate"
+                          f" from {plate_low:.4f} to {plate_high:.4f} V")
+    late = window & (np.abs(vref - static) > tolerance)
+    if not late.any():
+        raise SettleError(f"vref never left the {tolerance*1e3:g} mV band in the kick at {start*1e9:.1f} ns")
+    return float(np.max(time[late])) + step - start
+
+
+def judged_kicks(count, last):
+    """Indices of the kicks that the settling benches judge: the first and the last few."""
+    if count < 1 or not 0 <= last <= count:
+        raise SettleError(f"{count} kicks with the last {last} judged")
+    return sorted({0} | set(range(count - last, count)))
+
+
+def worst_settle(time, vref, plate, tstart, tper, tref, count, last, step):
+    """Worst settling over the judged kicks, and each of them."""
+    time = np.asarray(time, float)
+    vref = np.asarray(vref, float)
+    plate = np.asarray(plate, float)
+    if not (len(time) == len(vref) == len(plate)) or len(time) < 2:
+        raise SettleError("time, vref and plate differ in length or are empty")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(vref)):
+        raise SettleError("time does not rise, or vref is not finite")
+    if time[-1] < tstart + (count - 1)*tper + tref:
+        raise SettleError("the waveform ends before the last kick's vref phase")
+    static = static_vref(time, vref, tstart)
+    each = [kick_settle(time, vref, plate, tstart + index*tper, tref, static, step)
+            for index in judged_kicks(count, last)]
+    return max(each), each, static
