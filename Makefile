@@ -107,6 +107,56 @@ records: netlist
 	done; \
 	exit $$status
 
+# Long records on the real-number model, outside CI. Each fits the model at
+# MODEL_CORNER (the model bench, with its own transistor kicks), then runs
+# the record; record-switch also runs the transistors' mode_switch parts at
+# that corner to print beside it. Output and failures go under runs/.
+MODEL_CORNER ?= tt
+MODEL_RUN := build/records/model/spec/model/$(MODEL_CORNER)
+.PHONY: record-kicks record-switch
+record-kicks: netlist
+	@record=runs/$$(date +%F)_record_kicks; mkdir -p $$record; \
+	one="signoff sim signoff/blaref.toml model --corner $(MODEL_CORNER) --out build/records/model"; \
+	two="$(PYTHON) model/records.py kicks $(MODEL_RUN) build/records/kicks --count 10000 --seed 1 --jobs $(JOBS)"; \
+	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	{ $$one && $$two; } 2>&1 | tee $$record/output.txt; \
+	exit $${PIPESTATUS[0]}
+
+record-switch: netlist
+	@record=runs/$$(date +%F)_record_switch; mkdir -p $$record; \
+	one="signoff sim signoff/blaref.toml model --corner $(MODEL_CORNER) --out build/records/model"; \
+	two="signoff sim signoff/records/blaref.toml mode_switch_through --at part=1,2,3,4 --corner $(MODEL_CORNER) -j 4 --out build/records/switch_tran"; \
+	three="$(PYTHON) model/records.py switch $(MODEL_RUN) build/records/switch --transistors build/records/switch_tran/figures.txt"; \
+	{ echo "$$one"; echo "$$two"; echo "$$three"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	{ $$one && $$two && \
+	  grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/records/switch_tran/spec/mode_switch_through/*/run.log \
+	    | sed 's|^build/records/switch_tran/spec/||' >build/records/switch_tran/figures.txt && \
+	  $$three; } 2>&1 | tee $$record/output.txt; \
+	exit $${PIPESTATUS[0]}
+
+# The datasheet's typical curves: the benches that write them, once at tt
+# with no mismatch, into build/curves, then the plots in doc/. signoff sim
+# exits 0 even when a bench prints nothing, so the plot script checks every
+# run's figures. The record under runs/ keeps the commands and the output.
+.PHONY: curves datasheet
+CURVE_BENCHES := top_fast top_lp stab tc noise psrr startup mode_switch
+curves: netlist
+	@record=runs/$$(date +%F)_curves; mkdir -p $$record; \
+	one="signoff sim signoff/blaref.toml $(CURVE_BENCHES) --corner tt --samples 0 -j 3 --out build/curves/benches"; \
+	two="signoff sim signoff/blaref.toml trim --corner tt --samples 0 --at trim_sweep=1 -j 3 --out build/curves/trim"; \
+	three="signoff sim signoff/records/blaref.toml mode_switch_through --at part=3,4 --corner tt --samples 0 -j 3 --out build/curves/through"; \
+	plot="$(PYTHON) scripts/plot_curves.py build/curves doc"; \
+	{ echo "$$one"; echo "$$two"; echo "$$three"; echo "$$plot"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	{ $$one && $$two && $$three && $$plot; } 2>&1 | tee $$record/output.txt; \
+	exit $${PIPESTATUS[0]}
+
+# The datasheet's table of electrical characteristics from a sign-off run,
+# by default the newest one recorded under runs/
+RUN ?= $(patsubst %/values.csv,%,$(lastword $(sort $(wildcard runs/*/signoff/values.csv))))
+datasheet:
+	@test -n "$(RUN)" || { echo "no runs/*/signoff/values.csv: give RUN=FOLDER"; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py $(RUN)
+
 # The trim bench in CI searches from the DAC's elements. This runs the full
 # 32-code sweep with the rows' mismatch samples and records it under runs/.
 TRIM_CORNER ?= tt

@@ -116,6 +116,9 @@ alterparam kstart = $&kstart
 alterparam kper = $&tper
 reset
 tran $&tmin $&tstop 0 $&tstep
+* vref and the pin for the datasheet's curves; with part=0 every part
+* overwrites the file, so the curves run one part at a time
+wrdata switch.txt v(vref) v(speed)
 .include $ROOT/benches/kick_loop.inc
 let st_window = time ge tstart
 .include $ROOT/benches/shifters.inc

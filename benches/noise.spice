@@ -26,6 +26,7 @@ let const.state_now = state_ok
 * ngspice has no periodic noise analysis: this is the .noise estimate of the
 * reference with the sampling switch held closed
 noise v(vref) vvdd dec 50 10 20k
+wrdata noise.txt noise1.onoise_spectrum
 if state_now
   let vn_uvrms = onoise_total*1e6
   if (vn_uvrms gt 0) & (vn_uvrms lt 1e6)

@@ -25,7 +25,8 @@ let lp_10m = 0
 let points_ok = 0
 set st_core = xref.xcore
 
-* fast mode: one point a decade from 10 kHz, so 10 kHz, 100 kHz, 1 MHz, 10 MHz
+* Fast mode. 20 points a decade from 10 Hz put 10 kHz, 1 MHz and 10 MHz at
+* points 60, 100 and 120; the whole sweep is the datasheet's curve.
 op
 let st_window = 1
 let st_vref = v(vref)
@@ -33,15 +34,16 @@ let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
 .include $ROOT/benches/state.inc
 let const.state_fast = state_ok
-ac dec 1 10k 10meg
+ac dec 20 10 100meg
 let f = real(frequency)
-if (length(f) eq 4) & (abs(f[0]/10k - 1) lt 1m) & (abs(f[2]/1meg - 1) lt 1m) & (abs(f[3]/10meg - 1) lt 1m)
+if (length(f) eq 141) & (abs(f[60]/10k - 1) lt 1m) & (abs(f[100]/1meg - 1) lt 1m) & (abs(f[120]/10meg - 1) lt 1m)
   let const.points_ok = points_ok + 1
 end
 let rej = -20*log10(abs(v(vref)))
-let const.fast_10k = rej[0]
-let const.fast_1m = rej[2]
-let const.fast_10m = rej[3]
+wrdata psrr_fast.txt rej
+let const.fast_10k = rej[60]
+let const.fast_1m = rej[100]
+let const.fast_10m = rej[120]
 
 * low-power mode
 alterparam speed=0
@@ -53,15 +55,16 @@ let st_vbg = v(xref.xcore.vbg)
 let st_ve = v(xref.xcore.xbg.ve)
 .include $ROOT/benches/state.inc
 let const.state_lp = state_ok
-ac dec 1 10k 10meg
+ac dec 20 10 100meg
 let f = real(frequency)
-if (length(f) eq 4) & (abs(f[0]/10k - 1) lt 1m) & (abs(f[2]/1meg - 1) lt 1m) & (abs(f[3]/10meg - 1) lt 1m)
+if (length(f) eq 141) & (abs(f[60]/10k - 1) lt 1m) & (abs(f[100]/1meg - 1) lt 1m) & (abs(f[120]/10meg - 1) lt 1m)
   let const.points_ok = points_ok + 1
 end
 let rej = -20*log10(abs(v(vref)))
-let const.lp_10k = rej[0]
-let const.lp_1m = rej[2]
-let const.lp_10m = rej[3]
+wrdata psrr_lp.txt rej
+let const.lp_10k = rej[60]
+let const.lp_1m = rej[100]
+let const.lp_10m = rej[120]
 
 if state_fast & state_lp & (points_ok eq 2)
   let psrr_10k_db = fast_10k

@@ -42,7 +42,9 @@ let pm20_fast_deg = 0
 let pm20_lp_deg = 0
 
 * every loop with 22 pF: the follower's gain margin, the inner loops'
-* margins, and the worst over loops and modes
+* margins, and the worst over loops and modes. Each of these loops also
+* writes its gain (dB and deg against Hz) to loop_LOOP_MODE.txt for the
+* datasheet's curves.
 let loops_seen = 0
 let follower_gm_fast_db = 0
 let follower_gm_lp_db = 0
@@ -70,6 +72,7 @@ let const.state_now = state_ok
 * nothing more for a reference that is not running
 if state_now
 .include $ROOT/benches/tian.inc
+wrdata loop_follower_fast.txt tdb tph
 if loop_ok
   let const.good = good + 1
   let const.pm_fast_deg = pm
@@ -88,6 +91,7 @@ set tian_i = iinj_miller
 set tian_a = c1
 set tian_b = v1
 .include $ROOT/benches/tian.inc
+wrdata loop_miller_fast.txt tdb tph
 if margins_ok
   let const.loops_seen = loops_seen + 1
   let const.miller_pm_fast_deg = pm_worst
@@ -101,6 +105,7 @@ set tian_i = iinj_tcfc
 set tian_a = c2
 set tian_b = x
 .include $ROOT/benches/tian.inc
+wrdata loop_tcfc_fast.txt tdb tph
 if margins_ok
   let const.loops_seen = loops_seen + 1
   let const.tcfc_pm_fast_deg = pm_worst
@@ -143,6 +148,7 @@ let st_ve = v(xref.xbg.ve)
 .include $ROOT/benches/state.inc
 let const.state_now = state_ok
 .include $ROOT/benches/tian.inc
+wrdata loop_follower_lp.txt tdb tph
 if state_now & loop_ok
   let const.good = good + 1
   let const.pm_lp_deg = pm
@@ -161,6 +167,7 @@ set tian_i = iinj_miller
 set tian_a = c1
 set tian_b = v1
 .include $ROOT/benches/tian.inc
+wrdata loop_miller_lp.txt tdb tph
 if state_now & margins_ok
   let const.loops_seen = loops_seen + 1
   let const.miller_pm_lp_deg = pm_worst
@@ -174,6 +181,7 @@ set tian_i = iinj_tcfc
 set tian_a = c2
 set tian_b = x
 .include $ROOT/benches/tian.inc
+wrdata loop_tcfc_lp.txt tdb tph
 if state_now & margins_ok
   let const.loops_seen = loops_seen + 1
   let const.tcfc_pm_lp_deg = pm_worst

@@ -20,6 +20,7 @@ let const.tstop = tramp + 250u
 save v(vref) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) v(xref.xcore.xbg.ca) v(xref.xcore.xbg.cb) v(xref.xcore.xbg.eb)
 save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
 tran 10n $&tstop 0 50n
+wrdata startup.txt v(vref) v(vdd)
 
 * final value from the last 20 us, then the last time outside 1 mV of it
 let tf0 = tstop - 20u

@@ -32,6 +32,7 @@ let const.ve_nom = ve_nominal
 * core's PTAT current within 50 to 150% of nominal scaled by T/300 K, and
 * the level shifters against their pins
 dc temp -40 85 5
+wrdata tc.txt v(vref)
 let tk = "temp-sweep" + 273.15
 let bad = (v(vref) lt 0.97) | (v(vref) gt 1.03) | (v(xref.xcore.vbg) lt 1.0) | (v(xref.xcore.vbg) gt 1.2)
 let ptat = v(xref.xcore.xbg.ve)*300.15/tk

@@ -198,6 +198,15 @@ if first_ok & (good eq points) & (busy eq 0) & (missing eq 0)
   if sweep eq 0
     print code_predicted
   end
+
+  * The full sweep writes vref of every code in both modes for the
+  * datasheet's curves. The signed codes become the const plot's scale, so
+  * this comes after every figure.
+  if sweep
+    let signed_codes = slots - 16
+    setscale signed_codes
+    wrdata trim.txt vfast vlow
+  end
 else
   echo "no figures: a state check failed, a point is missing or the search did not end"
 end

@@ -1,0 +1,201 @@
+blaref datasheet
+================
+
+blaref is a 1.000 V buffered voltage reference for an ADC, in IHP SG13G2 at
+3.0 to 3.6 V. An npn13G2 bandgap sets the voltage, a current-mode stage
+scales it to 1.000 V with a 5-bit trim, and a three-stage buffer with
+transconductance-with-capacitive-feedback (TCFC) compensation drives vref.
+The 20 pF decoupling capacitor is inside the IP. The speed pin selects fast
+mode, for 10 MHz conversions, or low-power mode, for 1 MHz conversions at
+about a quarter of the supply current.
+
+::
+
+     dvdd, speed, trim[4:0] (1.2 V logic)
+           |
+      [lvlshift x6] --fast/fastb--> biasgen      --t/tb--> scaling
+
+     vdd --+-------------+------------------+-------------------+
+           |             |                  |                   |
+       [bandgap] --vpp--> [biasgen] ==bias==> [buffer]           |
+       npn pair input,    one master, 9:1    TCFC, three stages |
+       start-up           with speed; slaves inp     out ------+-----> vref (to the ADC)
+           |                                  ^      inn <-----+
+           +---vpz---> [scaling] ---vset------+                 |
+                       I_Z into R_out,                       [decap]
+                       trim DAC, 20 pF on vset                20 pF
+     vss ------------------------------------------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - domain
+     - function
+   * - vdd
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vss
+     -
+     - ground
+   * - dvdd
+     - 1.08 to 1.32 V
+     - logic supply of the pin level shifters only
+   * - speed
+     - dvdd
+     - 1 selects fast mode, 0 low-power mode
+   * - trim[4:0]
+     - dvdd
+     - two's complement, 2.5 mV per LSB, 00000 untrimmed; -40.0 to +37.5 mV
+   * - vref
+     - vdd
+     - 1.000 V output, with the 20 pF decap inside the IP
+
+While dvdd is absent, the level shifters hold every pin at 0, so blaref runs
+in low-power mode with trim code 00000. The trim is set once, at the code that
+brings vref closest to 1.000 V; the same code serves both modes.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - vdd
+     - 3.0 to 3.6 V
+   * - dvdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - load on vref
+     - the ADC's 2 pF sampling capacitor, beside the 20 pF decap inside the IP
+   * - conversion clock
+     - 10 MHz in fast mode, 1 MHz in low-power mode
+
+The ADC connects its sampling capacitor to vref for three quarters of each
+period (75 ns in fast mode, 750 ns in low-power mode) and discharges it to
+0 V in between, so every conversion takes a full 2 pF kick from vref. The
+settling figures below count from the edge that connects the capacitor until
+vref stays within 1 mV of its value before any kick.
+
+Settling after a change of mode is held for conversions that start 1 us
+after the speed pin rises or 10 us after it falls (rows switch_fast and
+switch_lp). Conversions that run straight through an edge are simulated too
+(``make records``, and the mode-switch curve below), but no row holds them.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_table.rst
+
+Stretch rows gate nothing. Two of them are met: supply rejection at 10 kHz
+in fast mode (psrr) and the temperature coefficient under mismatch
+(tc_mismatch). The third, supply rejection at 10 MHz in fast mode
+(psrr_fast_10m), is unmet at 1.1 to 3.9 dB over the corners against the
+20 dB it asks for, and stays on the pending list. Above the buffer's
+crossover Cm1 holds the output PMOS's gate to vref, so supply ripple appears
+between its gate and source and passes to vref nearly undiminished (design
+notes, "Supply ripple at the conversion clock"). Ripple on vdd at the
+conversion clock must therefore be filtered before it reaches blaref. The
+sign-off run has no real-number model, so its rows model_agree and
+model_settle show as not run.
+
+Typical curves
+--------------
+
+Every curve comes from the curves run recorded in runs/2026-12-26_curves
+(``make curves``, which simulates into build/curves), at tt with no
+mismatch. The buffer is its extracted layout and every other cell its
+schematic.
+
+.. figure:: kick_fast.png
+
+   The last of 20 kicks in fast mode, vref against its value before the
+   first kick, with the 1 mV band (top_fast, runs/2026-12-26_curves;
+   extracted buffer, other cells schematic).
+
+.. figure:: kick_lp.png
+
+   The last of 12 kicks in low-power mode (top_lp, runs/2026-12-26_curves;
+   extracted buffer, other cells schematic).
+
+.. figure:: loop_gain_fast.png
+
+   Loop gain of the follower (broken between out and inn, 22 pF), the
+   Miller loop (at Cm1's plate) and the TCFC loop (at Cm2's plate), each
+   broken with the others closed, fast mode (stab, runs/2026-12-26_curves;
+   extracted buffer, other cells schematic). The inner loops have no gain at
+   DC, so their phase starts at +90 deg, and the margin at each 0 dB
+   crossing is the distance from +180 or -180 deg.
+
+.. figure:: loop_gain_lp.png
+
+   The same loops in low-power mode (stab, runs/2026-12-26_curves;
+   extracted buffer, other cells schematic).
+
+.. figure:: vref_temperature.png
+
+   Untrimmed vref from -40 to 85 C in fast mode, 6.0 ppm/C by the box
+   method (tc, runs/2026-12-26_curves; extracted buffer, other cells
+   schematic).
+
+.. figure:: noise.png
+
+   Output noise density from .noise with the sampling switch held closed,
+   fast mode, 13.3 uVrms from 10 Hz to 20 kHz (noise,
+   runs/2026-12-26_curves; extracted buffer, other cells schematic). ngspice
+   has no periodic noise analysis, so this is an estimate.
+
+.. figure:: psrr.png
+
+   Supply rejection in both modes (psrr, runs/2026-12-26_curves; extracted
+   buffer, other cells schematic).
+
+.. figure:: trim.png
+
+   vref at each of the 32 trim codes in both modes, with no mismatch. The
+   steps are 2.48 to 2.50 mV, and the two modes differ by 0.002 mV (trim
+   with trim_sweep=1, runs/2026-12-26_curves; extracted buffer, other cells
+   schematic).
+
+.. figure:: startup.png
+
+   Start-up with a 1 us and a 100 us supply ramp, fast mode (startup,
+   runs/2026-12-26_curves; extracted buffer, other cells schematic). Until
+   the reference is up, vref rises with vdd. It peaks at 2.87 V 1.9 us into
+   the run with the 1 us ramp and at 1.42 V at 46 us with the 100 us ramp,
+   then is within 1 mV of its final value 3.1 us after the 1 us ramp ends.
+   No row bounds vref during start-up.
+
+.. figure:: mode_switch.png
+
+   The speed pin changing with conversions running (red line: the pin's
+   edge). Parts 1 and 2 start the kicks 1 us after a rise and 10 us after a
+   fall; parts 3 and 4 run them through the edge (mode_switch and
+   mode_switch_through, runs/2026-12-26_curves; extracted buffer, other
+   cells schematic). In parts 1 and 2 the edge alone lifts vref by up to
+   101 mV on the rise and drops it by up to 51 mV on the fall, and vref is
+   back within 0.1 mV of its value before the edge when the kicks start.
+
+Layout
+------
+
+.. figure:: buffer_layout.png
+
+   The drawn buffer core (``make plots``).
+
+Only the buffer is drawn so far. The bandgap, scaling stage, bias generator,
+level shifters and decap have no layout yet, so the IP's final size is not
+known. The buffer core is 245.3 um by 349.1 um (85,648 um2), and extraction
+finds 2,144 fF of wiring capacitance in it (runs/2026-12-25_layout). It
+passes the kit's DRC and LVS.
+
+Real-number model
+-----------------
+
+The description of the real-number model follows in model/.
