@@ -126,12 +126,13 @@ record-switch: netlist
 	@record=runs/$$(date +%F)_record_switch; mkdir -p $$record; \
 	one="signoff sim signoff/blaref.toml model --corner $(MODEL_CORNER) --out build/records/model"; \
 	two="signoff sim signoff/records/blaref.toml mode_switch_through --at part=1,2,3,4 --corner $(MODEL_CORNER) -j 4 --out build/records/switch_tran"; \
-	three="$(PYTHON) model/records.py switch $(MODEL_RUN) build/records/switch --transistors build/records/switch_tran/figures.txt"; \
-	{ echo "$$one"; echo "$$two"; echo "$$three"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
-	{ $$one && $$two && \
+	three="signoff sim signoff/blaref.toml top_lp --corner $(MODEL_CORNER) --out build/records/top_lp"; \
+	four="$(PYTHON) model/records.py switch $(MODEL_RUN) build/records/switch --transistors build/records/transistors.txt"; \
+	{ echo "$$one"; echo "$$two"; echo "$$three"; echo "$$four"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	{ $$one && $$two && $$three && \
 	  grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/records/switch_tran/spec/mode_switch_through/*/run.log \
-	    | sed 's|^build/records/switch_tran/spec/||' >build/records/switch_tran/figures.txt && \
-	  $$three; } 2>&1 | tee $$record/output.txt; \
+	    build/records/top_lp/spec/top_lp/*/run.log | sed 's|^build/records/[a-z_]*/spec/||' >build/records/transistors.txt && \
+	  $$four; } 2>&1 | tee $$record/output.txt; \
 	exit $${PIPESTATUS[0]}
 
 # The datasheet's typical curves: the benches that write them, once at tt

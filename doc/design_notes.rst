@@ -456,6 +456,46 @@ Every operating point stepped gmin
   row. The zero-state and stuck-shifter cases are still refused by every
   bench. A change to a cell calls for ``make nodeset`` again.
 
+Real-number model
+-----------------
+
+A linear model that settled early
+  The first model was the buffer's closed-loop output admittance alone,
+  fitted from AC. On a kick a tenth the size (the plate reset to 0.9 V) it
+  followed the transistors within a few percent, but on a full kick it
+  recovered about 2 ns early at tt and overshot 28 mV against 34 mV. A
+  current pulse out of vref showed why: the buffer's vss current fell from
+  598 to 148 uA within 3 ns, so MNO had turned off, and only the slow v1
+  path could add more current. The admittance is now split into the path
+  through MNO, which stops at its quiescent current, and the rest. At tt
+  the model then settles in 17.6 ns against the transistors' 18.1 ns. A
+  limit on the input pair's drive instead (a tanh of the error through the
+  forward transadmittance) moved the response by less than 1 mV.
+
+A model too slow for its records
+  With a path each of its own, four filter sets of 8 to 10 sections,
+  Icarus spent about 170 us on each 10 ps step, so 10,000 kicks would have
+  taken hours. The two paths of a mode now share their poles (one vector
+  fit of both), a mode that has handed over rests with its sections at
+  zero, and the step is 20 ps, which moves fast settling by 0.1 ns against
+  10 ps at tt. The records run in eight jobs with 50 warm-up kicks each.
+
+Unknown pins in Icarus
+  Icarus 13 reports $isunknown({speed, trim}) as true for known values, so
+  the model stopped at its first step. It tests the reduction XOR of the
+  pins against x instead, which an x or a z on any pin makes unknown.
+
+A fault that moved no row
+  The planned circuit fault, Cm1 ten times too large, leaves fast settling
+  at 16.9 to 24.8 ns on the model and 17.9 to 24.8 ns on the transistors
+  over the five corners, so the model's row would not catch it. The kick
+  is taken up by the output stage's local loops, which a larger Cm1 only
+  makes stronger, while the follower's crossover falls from 12 to 1.9 MHz.
+  Cm2 ten times too large still settles within 60 ns (31.8 to 53.3 ns on
+  the model). The planted fault is Cm2 at a tenth of its value, after
+  which every kick rings through its vref phase on the model and on the
+  transistors (runs/2026-12-26_fault_trials).
+
 Open deviations from the plan
 -----------------------------
 

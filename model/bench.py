@@ -131,10 +131,12 @@ def write_speed(path, edges):
     return path
 
 
-def run_bench(compiled, kicks, speed, vdd, stop, log, wave=None, every=1, probe=None, probe_at=60e-9):
+def run_bench(compiled, kicks, speed, vdd, stop, log, wave=None, every=1, probe=None, probe_at=60e-9, static=0.0,
+              fine=0.122e-3):
     """One run of blaref_tb; a model that stops early or says FATAL is an error."""
     command = ["vvp", "-n", str(compiled), f"+kicks={kicks}", f"+speed={speed}", f"+vdd={vdd}",
-               f"+stop_ns={stop*1e9:.3f}", f"+every={every}", f"+probe_ns={probe_at*1e9:.3f}"]
+               f"+stop_ns={stop*1e9:.3f}", f"+every={every}", f"+probe_ns={probe_at*1e9:.3f}",
+               f"+static={static:.9f}", f"+fine_mv={fine*1e3:.6f}"]
     if wave is not None:
         command.append(f"+wave={wave}")
     if probe is not None:
@@ -181,7 +183,8 @@ def main():
     # the model, fitted here, on those kicks
     figures = fit_blocks(work, corner, vdd)
     time, vref, plate = run_model(work, vdd, tstart, tper, tref, gap, kicks, MODEL_STEP*2)
-    model, model_each, _ = settle.worst_settle(time, vref, plate, tstart, tper, tref, kicks, last, MODEL_STEP*2)
+    model, model_each, model_static = settle.worst_settle(time, vref, plate, tstart, tper, tref, kicks, last,
+                                                          MODEL_STEP*2)
     figures["settle_ns"] = model*1e9
 
     # the transistors: top_fast itself, which also writes its waveform. A
@@ -191,8 +194,8 @@ def main():
     log = simulate(deck, work/"top_fast", judged=False)
     try:
         data = fit.read_table(work/"top_fast"/"kicks.txt", 4)
-        tran, tran_each, _ = settle.worst_settle(data[:, 0], data[:, 1], data[:, 3], tstart, tper, tref,
-                                                 kicks, last, step)
+        tran, tran_each, tran_static = settle.worst_settle(data[:, 0], data[:, 1], data[:, 3], tstart, tper,
+                                                           tref, kicks, last, step)
     except (fit.FitError, settle.SettleError) as error:
         tran = None
         print(f"model bench: no comparison, the transistors' kicks cannot be judged: {error}")
@@ -204,6 +207,15 @@ def main():
         if abs(spice_settle - tran) > step:
             raise BenchError(f"settling read here ({tran*1e9:.3f} ns) and by top_fast ({spice_settle*1e9:.3f} ns) differ")
         figures.update({"tran_settle_ns": tran*1e9, "settle_err_pct": 100*abs(model - tran)/tran})
+
+        # the last kick's first lobes on both, since settling to 1 mV moves
+        # by half a ring period when a lobe crosses the band
+        kick = tstart + (kicks - 1)*tper
+        lobes = [settle.extrema(time, vref, kick, tref, model_static),
+                 settle.extrema(data[:, 0], data[:, 1], kick, tref, tran_static)]
+        for number, (ours, theirs) in enumerate(zip(*lobes), 1):
+            figures[f"lobe{number}_model_mv"] = ours*1e3
+            figures[f"lobe{number}_tran_mv"] = theirs*1e3
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -25,7 +25,7 @@ foreach start 0 1
 .include $ROOT/benches/state.inc
   if state_ok
     save v(vref) v(xref.xcore.vbn_sink) i(vvdd)
-    tran 1n 3.2u 0 2n
+    tran 1n 6.4u 0 2n
     echo bias start $start state 1
     wrdata bias_{$start}.txt v(xref.xcore.vbn_sink) i(vvdd) v(vref)
   else

@@ -21,7 +21,7 @@ module blaref #(
 );
 
   localparam int NMAX = 16;
-  localparam int NSHAPE = 512;
+  localparam int NSHAPE = 2048;
   localparam real DT = STEP_PS*1e-12;
 
   // parameters: mode 0 low power, 1 fast; path 0 through MNO, 1 the rest.

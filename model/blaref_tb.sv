@@ -3,8 +3,9 @@
 // the plate's reset voltage before it) with 1 ns edges at vdd, as the
 // transistor benches' adc_clock does. The speed pin follows +speed=FILE
 // (lines of time in ns and level). It writes vref every +every steps to
-// +wave=FILE and, for each kick, vref at +probe_ns after its start to
-// +probe=FILE.
+// +wave=FILE and, for each kick, to +probe=FILE: vref at +probe_ns after
+// its start, and the last time in its vref phase at which vref lies more
+// than 1 mV and more than +fine_mv from +static=VOLTS, plus one step.
 
 `timescale 1ps/1fs
 
@@ -29,6 +30,7 @@ module blaref_tb #(
   int  kicks, edges, every, trim_code, status, file, wave, probe, next_edge, current, step;
   real vdd, stop_ns, probe_ns, now_ns, t_kick, level;
   real start_ns, ref_ns, gap_ns, reset_v, edge_ns;
+  real static_v, fine_mv, probe_v, out_coarse, out_fine;
   string kick_name, speed_name, wave_name, probe_name;
   logic probed[0:MAXKICK-1];
 
@@ -47,6 +49,8 @@ module blaref_tb #(
     if (!$value$plusargs("trim=%d", trim_code)) trim_code = 0;
     if (!$value$plusargs("every=%d", every)) every = 10;
     if (!$value$plusargs("probe_ns=%f", probe_ns)) probe_ns = 60.0;
+    if (!$value$plusargs("static=%f", static_v)) static_v = 0.0;
+    if (!$value$plusargs("fine_mv=%f", fine_mv)) fine_mv = 0.122;
 
     // kick schedule
     file = $fopen(kick_name, "r");
@@ -95,6 +99,7 @@ module blaref_tb #(
       if (wave == 0) $fatal(1, "blaref_tb: cannot write %s", wave_name);
     end
     if ($value$plusargs("probe=%s", probe_name)) begin
+      if (static_v == 0.0) $fatal(1, "blaref_tb: +probe needs +static=VOLTS");
       probe = $fopen(probe_name, "w");
       if (probe == 0) $fatal(1, "blaref_tb: cannot write %s", probe_name);
     end
@@ -106,8 +111,20 @@ module blaref_tb #(
     g_ref = 0.0;
     g_gnd = vdd;
     current = 0;
+    probe_v = 0.0;
+    out_coarse = 0.0;
+    out_fine = 0.0;
     step = 0;
   end
+
+  // one probe line a kick, once its vref phase is over
+  task automatic report(input int kick);
+    if (!probed[kick]) $fatal(1, "blaref_tb: kick %0d ended before its probe time", kick);
+    $fdisplay(probe, "%0d %.6f %.9f %.4f %.4f", kick, kick_start[kick], probe_v,
+              out_coarse + STEP_PS/1000.0, out_fine + STEP_PS/1000.0);
+    out_coarse = 0.0;
+    out_fine = 0.0;
+  endtask
 
   // clock, speed pin and the records, once a step ahead of the model
   always #(STEP_PS) begin
@@ -118,15 +135,23 @@ module blaref_tb #(
     end
 
     // the kick in progress is the last one whose ground phase has ended
-    while (current + 1 < kicks && now_ns >= kick_start[current + 1] - kick_gap[current + 1])
+    while (current + 1 < kicks && now_ns >= kick_start[current + 1] - kick_gap[current + 1]) begin
+      if (probe != 0) report(current);
       current++;
+    end
     t_kick = kick_start[current];
     g_ref = ramp_pulse(now_ns, t_kick, t_kick + kick_ref[current], vdd);
     g_gnd = vdd - ramp_pulse(now_ns, t_kick - kick_gap[current], t_kick + kick_ref[current] + kick_gap[current], vdd);
     v_reset = current + 1 < kicks && now_ns >= t_kick + kick_ref[current] ? kick_reset[current + 1] : kick_reset[current];
 
+    if (probe != 0 && now_ns >= t_kick && now_ns <= t_kick + kick_ref[current]) begin
+      if (vref > static_v + 1e-3 || vref < static_v - 1e-3)
+        out_coarse = now_ns - t_kick;
+      if (vref > static_v + fine_mv*1e-3 || vref < static_v - fine_mv*1e-3)
+        out_fine = now_ns - t_kick;
+    end
     if (probe != 0 && !probed[current] && now_ns >= t_kick + probe_ns) begin
-      $fdisplay(probe, "%0d %.6f %.9f", current, t_kick, vref);
+      probe_v = vref;
       probed[current] = 1'b1;
     end
     if (wave != 0 && step % every == 0)
@@ -135,7 +160,10 @@ module blaref_tb #(
 
     if (now_ns >= stop_ns) begin
       if (wave != 0) $fclose(wave);
-      if (probe != 0) $fclose(probe);
+      if (probe != 0) begin
+        if (now_ns >= kick_start[current] + kick_ref[current]) report(current);
+        $fclose(probe);
+      end
       $finish;
     end
   end

@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 MODES = (0, 1)
-SHAPE_POINTS = 512
+SHAPE_POINTS = 1200
 
 
 class FitError(Exception):
@@ -347,13 +347,16 @@ def bias_shape(path, edge, rising, step, points=SHAPE_POINTS):
         raise FitError(f"{path}: the run does not span the edge and {step*(points - 1)*1e9:.0f} ns after it")
     start = float(supply[before][-1])
     end = float(np.mean(supply[time >= time[-1] - 0.1e-6]))
-    if (end > start) != rising or abs(end - start) < 1e-6:
+    if len(time) < 2 or (end > start) != rising or abs(end - start) < 1e-6:
         raise FitError(f"{path}: supply current went from {start:.3g} to {end:.3g} A")
     grid = edge + step*np.arange(points)
     share = np.clip((np.interp(grid, time, supply) - start)/(end - start), 0.0, 1.0)
     share[-1] = 1.0
     final = float(np.mean(vref[time >= time[-1] - 0.1e-6]))
     excursion = np.interp(grid, time, vref) - final
+    tail = time >= grid[-1] - 0.5e-6
+    if np.max(np.abs(vref[tail] - final)) > 50e-6 or np.max(np.abs(supply[tail] - end)) > 0.01*abs(end - start):
+        raise FitError(f"{path}: vref or the supply current still moves in the last 0.5 us of the shape")
     excursion[-1] = 0.0
     if np.max(np.abs(vref[before] - vref[before][-1])) > 1e-4:
         raise FitError(f"{path}: vref was not static before the edge")
@@ -396,6 +399,8 @@ def write_parameters(folder, corner, source, statics, c_dec, paths, i_q, shapes,
             for index, residue in enumerate(path.upper()[1]):
                 at = slot*16 + index
                 lines.append(f"  res_re[{at}] = {_number(residue.real)}; res_im[{at}] = {_number(residue.imag)};")
+    if len(shapes["rise"][0]) > 2048 or len(shapes["fall"][0]) > 2048:
+        raise FitError("a settling shape longer than the model's 2048 points")
     lines.append(f"  shape_step = {_number(shape_step)};")
     lines.append(f"  shape_points = {len(shapes['rise'][0])};")
     for name, (share, excursion) in shapes.items():

@@ -24,6 +24,7 @@ sys.path.insert(0, str(HERE))
 
 import bench  # noqa: E402
 import fit  # noqa: E402
+import settle  # noqa: E402
 
 FAST = {"period": 100e-9, "tref": 75e-9, "gap": 2.5e-9, "limit": 60e-9}
 LOW = {"period": 1e-6, "tref": 750e-9, "gap": 25e-9, "limit": 600e-9}
@@ -136,10 +137,26 @@ def recovery(starts, settles, edge, limit):
     return index, starts[index] - edge
 
 
+def replay_mismatch(parts, plan, replayed=10):
+    """Largest difference in a probed column between the last few kicks that
+    a job replays before its own and the job that ran them as its own.
+    parts are (first kick, probe rows) for each job of plan."""
+    worst = 0.0
+    for (before_first, before), (first, data), (_, kept, _) in zip(parts, parts[1:], plan[1:]):
+        replay = range(max(first, kept - replayed), kept)
+        if not len(replay) or before_first > replay[0]:
+            raise RecordError(f"the job from kick {kept} replays no kick of the one before it")
+        ours = data[[index - first for index in replay], 2]
+        theirs = before[[index - before_first for index in replay], 2]
+        worst = max(worst, float(np.max(np.abs(ours - theirs))))
+    return worst
+
+
 # ---- the records ----
 
 def record_kicks(run, out, count, seed, jobs):
     vdd, static = run_settings(run)
+    lsb = static[1]/(1 << BITS)
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
     compiled = bench.compile_model(pathlib.Path(run))
@@ -157,26 +174,43 @@ def record_kicks(run, out, count, seed, jobs):
                                      resets[first:end])
         probe = folder/"probe.txt"
         bench.run_bench(compiled, schedule, speed, vdd, starts[-1] + FAST["period"], folder/"model.log",
-                        probe=probe, probe_at=FAST["limit"])
-        data = fit.read_table(probe, 3)
+                        probe=probe, probe_at=FAST["limit"], static=static[1], fine=lsb/2)
+        data = fit.read_table(probe, 5)
         if len(data) != kicks or np.any(data[:, 0] != np.arange(kicks)):
             raise RecordError(f"{probe} holds {len(data)} kicks of {kicks}")
-        return data[kept - first:, 2]
+        return first, data
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        values = np.concatenate(list(pool.map(job, enumerate(chunks(count, jobs)))))
+        parts = list(pool.map(job, enumerate(chunks(count, jobs))))
+
+    overlap = replay_mismatch(parts, chunks(count, jobs))
+    values = np.concatenate([data[kept - first:] for (first, data), (_, kept, _) in zip(parts, chunks(count, jobs))])
     if len(values) != count:
         raise RecordError(f"{len(values)} kicks recorded of {count}")
-    errors = values - static[1]
-    np.savetxt(out/"errors.txt", np.column_stack([codes, errors*1e3]), fmt=["%d", "%.6f"],
-               header="code, error of vref 60 ns after the kick (mV)")
+    errors = values[:, 2] - static[1]
+    settles = values[:, 3]*1e-9
+    fine = values[:, 4]*1e-9
+    np.savetxt(out/"errors.txt", np.column_stack([codes, errors*1e3, settles*1e9, fine*1e9]),
+               fmt=["%d", "%.6f", "%.2f", "%.2f"],
+               header="code, error of vref 60 ns after the kick (mV), settling to 1 mV and to half an LSB (ns)")
     result, counts, edges = error_statistics(codes, errors)
 
     print(f"kicks = {count}")
     print(f"seed = {seed}")
     print(f"static_vref_v = {static[1]:.6f}")
+    print(f"lsb_uv = {lsb*1e6:.6g}")
+    print(f"chunk_overlap_max_uv = {overlap*1e6:.6g}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"worst_error_lsb = {result['worst_error_mv']*1e-3/lsb:.6g}")
+    worst = int(np.argmax(settles))
+    print(f"worst_settle_ns = {settles[worst]*1e9:.6g}")
+    print(f"worst_settle_code = {int(codes[worst])}")
+    print(f"settle_p50_ns = {np.percentile(settles, 50)*1e9:.6g}")
+    print(f"settle_p99_ns = {np.percentile(settles, 99)*1e9:.6g}")
+    print(f"kicks_over_60ns = {int(np.sum(settles > FAST['limit']))}")
+    print(f"worst_settle_half_lsb_ns = {np.max(fine)*1e9:.6g}")
+    print(f"kicks_over_60ns_half_lsb = {int(np.sum(fine > FAST['limit']))}")
     print("error at 60 ns (mV), kicks:")
     for low, high, number in zip(edges[:-1], edges[1:], counts):
         print(f"  {low:+.4f} to {high:+.4f}: {number}")
@@ -224,8 +258,25 @@ def record_switch(run, out, transistors=None):
             print(f"{name}_settled_after_us = {back[1]*1e6:.6g}")
         print(f"{name}_worst_after_{gap*1e6:g}us_ns = {max(judged)*1e9:.6g}")
         print(f"{name} kicks (ns): " + " ".join(f"{value*1e9:.1f}" for value in settles))
+    # low-power kicks as top_lp runs them, judged as top_lp judges them
+    deck = (HERE.parent/"benches/top_lp.spice").read_text()
+    tstart, tper, tref, step = (fit.deck_setting(deck, name) for name in ("tstart", "tper", "tref", "tstep"))
+    kicks, last = (int(fit.deck_setting(deck, name)) for name in ("nkick", "nlast"))
+    gap = fit.instance_setting(deck, "xclock", "tgap")
+    folder = out/"top_lp"
+    folder.mkdir(exist_ok=True)
+    starts = [tstart + index*tper for index in range(kicks)]
+    schedule = bench.write_kicks(folder/"kicks.txt", starts, [tref]*kicks, [gap]*kicks, [0.0]*kicks)
+    speed = bench.write_speed(folder/"speed.txt", [(0.0, 0)])
+    bench.run_bench(compiled, schedule, speed, vdd, starts[-1] + tper, folder/"model.log", wave=folder/"wave.txt",
+                    every=round(step/bench.MODEL_STEP))
+    data = fit.read_table(folder/"wave.txt", 4)
+    worst, each, _ = settle.worst_settle(data[:, 0]*1e-9, data[:, 1], data[:, 2], tstart, tper, tref, kicks, last, step)
+    print(f"lp_kicks_settle_ns = {worst*1e9:.6g}")
+    print("lp kicks as top_lp judges them (ns): " + " ".join(f"{value*1e9:.1f}" for value in each))
+
     if transistors:
-        print("transistors, mode_switch at the same corner:")
+        print("transistors, mode_switch and top_lp at the same corner:")
         for line in pathlib.Path(transistors).read_text().splitlines():
             print(f"  {line}")
 
@@ -249,6 +300,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, bench.BenchError, fit.FitError) as error:
+    except (RecordError, bench.BenchError, fit.FitError, settle.SettleError) as error:
         print(f"records: {error}", file=sys.stderr)
         sys.exit(1)

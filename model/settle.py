@@ -67,3 +67,27 @@ def worst_settle(time, vref, plate, tstart, tper, tref, count, last, step):
     each = [kick_settle(time, vref, plate, tstart + index*tper, tref, static, step)
             for index in judged_kicks(count, last)]
     return max(each), each, static
+
+
+def extrema(time, vref, start, tref, static, count=4):
+    """The first extrema of vref about static after start, in turn a dip
+    and a peak (V, signed), for comparing two rings lobe by lobe."""
+    window = (time >= start) & (time <= start + tref)
+    error = np.asarray(vref, float)[window] - static
+    if len(error) < 3:
+        raise SettleError(f"no samples in the kick at {start*1e9:.1f} ns")
+    found = []
+    sign = -1
+    index = 0
+    while len(found) < count and index < len(error):
+        # the next lobe of this sign starts where the error takes that sign
+        lobe = np.nonzero(sign*error[index:] > 0)[0]
+        if not len(lobe):
+            break
+        begin = index + lobe[0]
+        other = np.nonzero(sign*error[begin:] <= 0)[0]
+        end = begin + other[0] if len(other) else len(error)
+        found.append(float(error[begin + np.argmax(sign*error[begin:end])]))
+        index = end
+        sign = -sign
+    return found

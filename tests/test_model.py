@@ -160,7 +160,7 @@ class Blocks(unittest.TestCase):
 
     def test_bias_shape(self):
         # supply current from 0.2 to 0.8 mA with a 100 ns time constant after the edge
-        time = np.arange(0, 3.2e-6, 1e-9)
+        time = np.arange(0, 6.4e-6, 1e-9)
         edge = 0.2e-6
         current = 0.2e-3 + 0.6e-3*(1 - np.exp(-np.clip(time - edge, 0, None)/100e-9))
         vref = np.where(time > edge, 1.0 + 0.05*np.exp(-np.clip(time - edge, 0, None)/300e-9), 1.0)
@@ -223,13 +223,20 @@ def kick_waveform(starts, sigmas, omega=2*np.pi*60e6, tref=75e-9, step=0.05e-9, 
     return time, vref, plate
 
 
+def lobe_times(sigma, omega, count):
+    """Exact times of the extrema of exp(-sigma t) cos(omega t) after 0:
+    where tan(omega t) = -sigma/omega, the first at t = 0."""
+    shift = math.atan(sigma/omega)
+    return [0.0] + [(number*math.pi - shift)/omega for number in range(1, count)]
+
+
 def last_exceedance(sigma, omega=2*np.pi*60e6, dip=50e-3, band=1e-3):
     """Exact last time |dip exp(-sigma t) cos(omega t)| > band, by bisection
-    in the lobe around the last peak above the band."""
-    peak = 0
-    while dip*math.exp(-sigma*(peak + 1)*math.pi/omega) > band:
-        peak += 1
-    low, high = peak*math.pi/omega, (peak + 0.5)*math.pi/omega
+    from the last extremum above the band to the next zero crossing."""
+    times = lobe_times(sigma, omega, 200)
+    value = [abs(dip*math.exp(-sigma*t)*math.cos(omega*t)) for t in times]
+    last = max(number for number, size in enumerate(value) if size > band)
+    low, high = times[last], (last + 0.5)*math.pi/omega
     for _ in range(100):
         middle = (low + high)/2
         if abs(dip*math.exp(-sigma*middle)*math.cos(omega*middle)) > band:
@@ -283,6 +290,29 @@ class Settling(unittest.TestCase):
         with self.assertRaises(settle.SettleError):
             settle.worst_settle(time, flat, plate, 500e-9, 100e-9, 75e-9, 2, 1, self.step)
 
+    def test_lobe_at_the_band(self):
+        # the fourth lobe peaking just under and just over 1 mV moves
+        # settling by about half a ring period, which must show exactly
+        sigma, omega = 1/(6e-9), 2*np.pi*60e6
+        fourth = lobe_times(sigma, omega, 5)[4]
+        found = []
+        for peak in (0.995e-3, 1.005e-3):
+            dip = peak/(math.exp(-sigma*fourth)*abs(math.cos(omega*fourth)))
+            time, vref, plate = kick_waveform([500e-9], [sigma], omega=omega, dip=dip)
+            found.append(settle.kick_settle(time, vref, plate, 500e-9, 75e-9, 1.0, self.step))
+            wanted = last_exceedance(sigma, omega=omega, dip=dip)
+            self.assertLess(abs(found[-1] - wanted - self.step), self.step + 1e-12)
+        self.assertGreater((found[1] - found[0])/(math.pi/omega), 0.3)
+
+    def test_extrema(self):
+        sigma, omega = 1/(5e-9), 2*np.pi*60e6
+        time, vref, plate = kick_waveform([500e-9], [sigma], omega=omega)
+        found = settle.extrema(time, vref, 500e-9, 75e-9, 1.0)
+        self.assertEqual(len(found), 4)
+        for value, moment in zip(found, lobe_times(sigma, omega, 4)):
+            wanted = -50e-3*math.exp(-sigma*moment)*math.cos(omega*moment)
+            self.assertAlmostEqual(value, wanted, delta=0.005*abs(wanted))
+
     def test_garbled_waveforms(self):
         time, vref, plate = kick_waveform([500e-9], [2e8])
         with self.assertRaises(settle.SettleError):
@@ -305,6 +335,19 @@ class Records(unittest.TestCase):
         self.assertEqual(resets.tolist(), [1.0, 0.5, 0.0])
         with self.assertRaises(records.RecordError):
             records.code_sequence(0, 1)
+
+    def test_replay_mismatch(self):
+        plan = records.chunks(300, 3, warmup=20)
+        truth = np.column_stack([np.arange(300), np.zeros(300), 1.0 + 1e-6*np.arange(300)])
+        parts = [(first, truth[first:end].copy()) for first, _, end in plan]
+        self.assertEqual(records.replay_mismatch(parts, plan), 0.0)
+        parts[2][1][15, 2] += 3e-6
+        self.assertAlmostEqual(records.replay_mismatch(parts, plan), 3e-6, delta=1e-12)
+        parts[2][1][2, 2] += 1e-3
+        self.assertAlmostEqual(records.replay_mismatch(parts, plan), 3e-6, delta=1e-12)
+        bare = records.chunks(300, 3, warmup=0)
+        with self.assertRaises(records.RecordError):
+            records.replay_mismatch([(first, truth[first:end]) for first, _, end in bare], bare)
 
     def test_chunks_cover_every_kick_once(self):
         parts = records.chunks(10000, 8)
