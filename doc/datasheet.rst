@@ -101,9 +101,7 @@ in fast mode (psrr) and the temperature coefficient under mismatch
 crossover Cm1 holds the output PMOS's gate to vref, so supply ripple appears
 between its gate and source and passes to vref nearly undiminished (design
 notes, "Supply ripple at the conversion clock"). Ripple on vdd at the
-conversion clock must therefore be filtered before it reaches blaref. The
-sign-off run has no real-number model, so its rows model_agree and
-model_settle show as not run.
+conversion clock must therefore be filtered before it reaches blaref. 
 
 Typical curves
 --------------
@@ -198,4 +196,16 @@ passes the kit's DRC and LVS.
 Real-number model
 -----------------
 
-The description of the real-number model follows in model/.
+model/blaref.sv is a real-number SystemVerilog model of the reference for
+system simulation, with the pins speed, trim[4:0] and vref (a real) and a
+port i_load for the current that the ADC's sampling network draws from
+vref. model/adc_load.sv models that network. The model's parameters are
+fitted at one corner from block simulations of the transistors (``make
+record-kicks`` and ``make record-switch`` fit it at tt; the sign-off bench
+``model`` fits it at every corner). The model follows the buffer's
+closed-loop output admittance, its source limit, the trim DAC's steps and
+the speed pin's bias settling; it has no noise, no supply rejection and no
+start-up. It compiles with ``iverilog -g2012`` and stops with an error on an
+unknown level (x or z) on speed or trim. doc/design.rst ("Real-number
+model") describes it in full.
+

@@ -272,7 +272,8 @@ gates that ramp in 1 ns as the bench clock's do.
      - model/switch.spice
    * - bias
      - the speed pin rising and falling with the plate held: the supply
-       current's progress and vref's excursion on a 5 ns grid for 2.56 us
+       current's progress and vref's excursion on a 5 ns grid for 6 us, both
+       settled at its end
      - model/bias.spice
 
 The vector fit (model/fit.py) relocates the poles by least squares with
@@ -291,7 +292,10 @@ against the static vref before the first kick, the worst of the first kick
 and the last eight. Its reading of the transistors must agree with
 top_fast's own within one maximum step. It prints settle_ns (the model's
 own settling, held by the row model_settle), tran_settle_ns and
-settle_err_pct (row model_agree), and the fitted parameters. Where top_fast
+settle_err_pct (row model_agree), the first four lobes of the last kick on
+both (lobeN_model_mv, lobeN_tran_mv), since settling to 1 mV jumps by about
+half a ring period when a lobe crosses the band, and the fitted
+parameters. Where top_fast
 judges no settling, there is no comparison and model_agree fails for want of
 its figure, while the model's own figures stand. Unlike kicks.inc, which
 asks the filled plate to be within 2 mV of the static vref, settle.py asks
@@ -301,7 +305,15 @@ The long records (``make record-kicks``, ``make record-switch``) fit the
 model at tt and run it on 10,000 fast-mode kicks whose charge follows a
 fixed-seed code sequence (model/records.py: 12-bit codes, the plate left at
 vref (1 - code/4096) by each conversion), and on the speed pin going from
-low power to fast and back while kicks run.
+low power to fast and back while kicks run. The code-dependent charge is
+not the specification's load, whose plate is discharged to 0 V before every
+kick: no kick of the record is larger than top_fast's, and the record shows
+how the error 60 ns after a kick and each kick's settling (to 1 mV and to
+half an LSB, 122 uV) spread with the code. Each of the eight jobs replays
+the 50 kicks before its own, and the last ten of them must match the job
+that ran them. record-switch also runs the model on top_lp's kicks and
+prints the transistors' mode_switch and top_lp figures of the same corner
+beside it.
 
 The planted circuit fault for the model is Cm2 sized for a tenth of its
 value (tests/faults/cm2.patch). Cm1 ten times too large, the slip first

@@ -65,7 +65,8 @@ First review
        a trickle keeps every npn conducting during the ramp.
      - Tests StateCheck (a dead stand-in and a missing core net, every bench)
        and ZeroState (the real reference held at zero current, every bench).
-       The planted start-up fault is not built yet and is listed as pending.
+       Planted fault fault_startup (the pull-up's gate on vdd), caught by
+       row startup.
    * - R5
      - A plain mirror into R_out multiplies its own dVt by 2 vset/Vov (6.7 at
        0.3 V). A 20 um2 copy gives 9.5 mV of sigma at vset, and at 20 uA its
@@ -175,8 +176,9 @@ Second review
      - high
      - Settling is measured against the static vref of the same mode and
        trim code (the DC point before any kick), over the first kick and the
-       last kicks of the run. The model comparison must use the same
-       definition when it is built.
+       last kicks of the run. The model bench measures both traces with the
+       same definition (model/settle.py, checked against top_fast's own
+       figure within one maximum step).
      - Test Settling (a stand-in with a 112 ns doublet tail, 0.3 mV away from
        the value before the kick but 1.7 mV from the static value, must miss
        60 ns; both orders of a slow first kick and slow last kicks); rows
@@ -371,3 +373,103 @@ every slice on vpp and fed both TCFC lines from one branch.
      - low
      - The pull-ups are gated by the 3.3 V shifter outputs.
      - Row trim_window; trim bench steps.
+
+Review of the model plan
+------------------------
+
+The real-number model departs from the plan's two-pole loop: it is the
+buffer's fitted closed-loop output admittance, split into the path through
+MNO and the rest, each stopped at the quiescent current, with the two modes
+blended by the bias lines' measured settling, and its planted fault is Cm2
+at a tenth instead of Cm1 ten times too large. The changed plan was given,
+with the specification only, to a reviewer who had no part in it. The
+findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Settling to 1 mV jumps by about half a ring period when a lobe
+       crosses the band. With a 98 MHz pair damped at 0.49 an overshoot of
+       29.25 mV settles at 16.0 ns and one of 29.5 mV at 18.9 ns, so a 1%
+       error in amplitude can fail the 15% row and a 45% error can pass it.
+     - high
+     - The row stays as the specification writes it. The bench also prints
+       the first four lobes of the last kick on the model and on the
+       transistors, so that an agreement is read with its lobes. The fit is
+       already within 0.4% in fast mode at tt over the whole band.
+     - Row model_agree; figures lobeN_model_mv and lobeN_tran_mv of the
+       model bench; test Settling (a lobe peaking at 0.995 and 1.005 mV,
+       each against the exact answer).
+   * - M2
+     - The planted fault, Cm2 at a tenth, may make the loop unstable, so the
+       bench would stop and the fault be caught by a missing figure, not by
+       the model's figure.
+     - high
+     - Tried before it was planted: at every corner the fitted loop stays
+       stable (least damped pair 66 to 85 MHz at 0.045 to 0.065) and the
+       model settles in 75.02 ns, the whole vref phase, against 60; the
+       transistors ring as well. The reviewer's alternative, the output
+       stage left at its low-power bias, is a bias slip, not a compensation
+       slip.
+     - Fault fault_cm2 on row model_settle at every corner;
+       runs/2026-12-26_fault_trials.
+   * - M3
+     - The bias shapes covered 2.56 us, but vref takes about 3 us to come
+       back after a fall, so the replayed excursion ended with a step of a
+       few tenths of a millivolt.
+     - medium
+     - The bias run lasts 6.4 us and the shapes 6 us, and the fit stops
+       unless vref is within 50 uV and the supply current within 1% of its
+       move over the shapes' last 0.5 us.
+     - Test Blocks (bias shape); make record-switch.
+   * - M4
+     - The code-dependent kicks never exceed top_fast's full kick, depart
+       from the specification's load, and the error 60 ns after a kick is
+       only the slow tail; nothing showed that the eight jobs' warm-up is
+       long enough.
+     - medium
+     - The record says that its load is not the specification's, prints
+       each kick's settling to 1 mV and to half an LSB, the error in LSB and
+       against the previous code, and the largest difference between the
+       kicks a job replays and the job that ran them.
+     - make record-kicks (runs/); tests Records.
+   * - M5
+     - Low-power kicks and the mode switch are never compared with the
+       transistors, and in low power a full kick asks the buffer for several
+       times its quiescent current, where only the clip shapes the answer.
+     - medium
+     - The specification compares fast settling only, so no row is added.
+       record-switch runs the model on top_lp's kicks and prints the
+       transistors' top_lp and mode_switch figures of the same corner beside
+       it. The input pair's compression (about 19% at a 91 mV error) is not
+       modelled.
+     - make record-switch (runs/).
+   * - M6
+     - The sense source carries the buffer's whole vss current, not MNO's
+       alone, so the clip acts on a path that includes stage 1 and stage 2.
+     - medium-low
+     - No change: MNO is inside the extracted buffer and has no terminal of
+       its own. Below 10 MHz 97% of the sensed current is MNO's, and the
+       limit is measured through the same sense, so the clip and the path
+       agree.
+     - Model bench at every corner (row model_agree).
+   * - M7
+     - A pole near zero, printed to a few digits, would step as an undamped
+       integrator.
+     - low
+     - No change: poles and residues are written with eleven digits, z is
+       formed in double precision in the model, and a pole with a step of
+       under 1e-6 rad takes its input term as the step itself.
+     - Tests Model (load step time constants in both modes).
+
+The reviewer found sound: the slew rates against the measured quiescent
+currents, the full kick's slowing by the limit, the 20 ps step (0.7 deg of
+delay at 98 MHz, stable far beyond the admittance at the ring), the shared
+poles, the 50 warm-up kicks, and the model bench's CPU time.

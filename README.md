@@ -127,6 +127,10 @@ layout are in runs/2026-12-25_crossings.
 | `make trim-sweep` | the trim bench over all 32 codes in both modes, with the rows' mismatch samples at tt (`TRIM_CORNER=...` for another corner), recorded in a dated folder under runs/ |
 | `make crossings` | each block's shortest bench once at eight crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, sf and fs at both temperature ends, transistors against the passives' and bipolars' opposite corner), recorded under runs/ |
 | `make records` | the benches with no row at the five sign-off corners (the supply step, the mode switch with kicks running through each edge), recorded under runs/ |
+| `make record-kicks` | fits the real-number model at tt (`MODEL_CORNER=...` for another corner) and runs it on 10,000 fast-mode kicks whose charge follows a fixed-seed code sequence, recorded under runs/ |
+| `make record-switch` | fits the model, runs it through the speed pin going from low power to fast and back with kicks running, beside the transistors' mode_switch and top_lp at the same corner, recorded under runs/ |
+| `make curves` | the datasheet's typical curves: the benches at tt into build/curves, then the plots in doc/ (scripts/plot_curves.py, which installs matplotlib into a venv under build/ if needed), recorded under runs/ |
+| `make datasheet` | the datasheet's table of electrical characteristics, doc/datasheet_table.rst, from a sign-off run recorded under runs/ (`RUN=...`) |
 
 The sign-off tool `signoff` is needed: it is installed on the project's
 machines (`signoff help` describes it), and this project does not contain or
@@ -134,7 +138,8 @@ change it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, signoff/pending,
 which `make test` prints. Other tools: ngspice 45, xschem, KLayout with its
 Python module (named by `PYTHON_EXE`), Magic and netgen (which signoff
-runs), Python 3.11 and the IHP SG13G2 kit under `PDK_ROOT`.
+runs), Icarus Verilog (iverilog -g2012 and vvp, for the real-number model),
+Python 3.11 with NumPy, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Pins
 
@@ -157,6 +162,7 @@ runs), Python 3.11 and the IHP SG13G2 kit under `PDK_ROOT`.
 | benches/ | one ngspice deck per bench, the ADC load and the shared control includes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests; tests/cases holds their inputs |
-| scripts/ | bench_times.py, which prints each bench's time after a sign-off run; nodeset.py, which writes the starting guess; plot_layout.py, the layout picture |
-| runs/ | recorded sign-off runs |
-| doc/ | the design description, the design review, the design notes and the layout picture |
+| scripts/ | bench_times.py, which prints each bench's time after a sign-off run; nodeset.py, which writes the starting guess; plot_layout.py, the layout picture; plot_curves.py and datasheet_table.py, the datasheet's curves and table |
+| model/ | the real-number SystemVerilog model (blaref.sv, adc_load.sv, the bench blaref_tb.sv), its block decks, the fit (fit.py), the settling measurement (settle.py), the command bench (bench.py) and the long records (records.py) |
+| runs/ | recorded sign-off runs and records |
+| doc/ | the datasheet, the design description, the design review, the design notes, the typical curves and the layout picture |
