@@ -209,3 +209,14 @@ start-up. It compiles with ``iverilog -g2012`` and stops with an error on an
 unknown level (x or z) on speed or trim. doc/design.rst ("Real-number
 model") describes it in full.
 
+The rows model_agree and model_settle above compare the model with the
+transistors on top_fast's kicks at each corner. Its records at tt, made by
+the model: over 10,000 fast-mode kicks whose charge follows a fixed-seed
+sequence of 12-bit codes (the plate left at vref (1 - code/4096), a lighter
+load than the full kicks of the rows), the worst error 60 ns after a kick
+is -64 uV, 0.26 LSB of a 12-bit conversion, and every kick settles to 1 mV
+within 17.5 ns (runs/2026-12-26_record_kicks). With kicks running from the
+speed pin's edge, fast conversions settle within 60 ns from 0.6 us after
+the pin rises and low-power conversions within 600 ns from 2 us after it
+falls (runs/2026-12-26_record_switch).
+

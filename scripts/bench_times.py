@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 """Print the time of each bench of a signoff run, from its run folders.
 
-Every run of a bench has a folder with run.sp, written when the run starts,
-and run.log, finished when it ends; ngspice runs on one thread, so the
-difference is the run's CPU time to within the machine's load.
+Every run of a deck has a folder with run.sp, written when the run starts,
+and run.log, finished when it ends; a command bench's run has command.log.cmd
+and command.log in their place. ngspice runs on one thread, and so does the
+model bench, so the difference is the run's CPU time to within the
+machine's load.
 """
 
 import pathlib
 import sys
+
+
+RUN_FILES = [("run.sp", "run.log"), ("command.log.cmd", "command.log")]
 
 
 class TimesError(Exception):
@@ -26,12 +31,13 @@ def bench_times(spec):
             raise TimesError(f"bench {bench.name} has no runs")
         seconds = []
         for run in runs:
-            deck, log = run / "run.sp", run / "run.log"
-            if not deck.is_file() or not log.is_file():
-                raise TimesError(f"{run} lacks run.sp or run.log")
+            pairs = [(run / start, run / end) for start, end in RUN_FILES if (run / start).is_file()]
+            if len(pairs) != 1 or not pairs[0][1].is_file():
+                raise TimesError(f"{run} lacks run.sp and run.log, or command.log.cmd and command.log")
+            deck, log = pairs[0]
             elapsed = log.stat().st_mtime - deck.stat().st_mtime
             if elapsed < 0:
-                raise TimesError(f"{run}: run.log is older than run.sp")
+                raise TimesError(f"{run}: {log.name} is older than {deck.name}")
             seconds.append(elapsed)
         times[bench.name] = (len(seconds), sum(seconds), max(seconds))
     if not times:

@@ -31,16 +31,16 @@ mode (10 MHz conversions, settling to 1 mV within 60 ns) or low-power mode
 The buffer is drawn (layout/buffer.py, picture in doc/buffer_layout.png),
 and every figure below comes from the whole reference with the buffer's
 extracted layout (capacitance only, its parallel fingers joined) and every
-other cell as a schematic. They are from the sign-off run recorded in
-runs/2026-12-25_layout/signoff (table.md, values.csv, and each run's
-figures in figures.txt). It ended `SIGNOFF OPEN`: every row met at every
-corner but model_agree, whose real-number model is not built yet
-(signoff/pending), and the start-up fault caught. The figure in brackets
-is the schematic's, with estimated wire loads on the buffer, from the run
-before the layout (runs/2026-12-25_nodeset). `make test` repeats both
-sign-off runs; only a last line `SIGNOFF PASS` would be a sign-off, and
-with model_agree open the best the whole reference can end is `SIGNOFF
-OPEN`.
+other cell as a schematic, except the model's rows, which come from the
+real-number model fitted at each corner. They are from the sign-off run of
+CI on a clean clone, recorded in runs/2026-12-26_model/signoff (table.md,
+values.csv, and each run's figures in figures.txt). It ended `SIGNOFF
+PASS`: every row met at every corner, and the start-up fault and the Cm2
+fault caught. The datasheet (doc/datasheet.rst) holds every row at every
+corner. The figure in brackets is the schematic's, with estimated wire
+loads on the buffer, from the run before the layout
+(runs/2026-12-25_nodeset). `make test` repeats both sign-off runs; only a
+last line `SIGNOFF PASS` is a sign-off.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -56,6 +56,8 @@ OPEN`.
 | idd_fast (mA) | <= 1.1 | 0.804 | | | | |
 | idd_lp (mA) | <= 0.3 | 0.208 | | | | |
 | vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 0.9996 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
+| model_agree, model against transistors on fast settling (%) | <= 15 | 3.1 | 7.1 | 2.2 | 0.2 | 4.9 |
+| model_settle, own: the model's fast settling (ns) | <= 60 | 17.5 | 22.1 | 18.1 | 17.7 | 15.8 |
 
 The drawn buffer alone (signoff/buffer.toml, runs/2026-12-25_layout,
 buffer.txt) ends `SIGNOFF PASS`: DRC clean, LVS matched, and buffer_pm
@@ -86,15 +88,49 @@ ripple at the conversion clock"). The planted start-up fault (the
 pull-up's gate on vdd, tests/faults/startup.patch) is caught by the
 startup row.
 
+The real-number model (model/, doc/design.rst "Real-number model") is
+fitted at every corner by the sign-off bench ``model`` from block
+simulations of the transistors and held to them on fast settling: model
+against transistors 17.5 against 18.1 ns at tt, 22.1 against 20.6 at
+ss_cold, 18.1 against 18.5 at ss_hot, 17.7 against 17.7 at ff_cold and 15.8
+against 16.6 at ff_hot. Its fitted parameters at tt (ss_cold in brackets):
+decap 20.0 pF (22.0), sampling plate 2.01 pF (2.21), vset0 0.99958 V
+(1.00369), trim LSB 2.504 mV (2.510) and sign bit -40.02 mV (-40.19), the
+least damped closed-loop pair with 22 pF at 97.5 MHz, damping 0.49 (89.1
+MHz, 0.48) in fast mode and 25.2 MHz, 0.43 (22.7 MHz, 0.42) in low power,
+output quiescent current 450 uA (315) in fast mode and 48 uA (34) in low
+power, so a slew of 19.7 V/us (12.7) and 2.1 V/us (1.4), 8 (10) sections
+in fast mode, and the bias lines 63% of their way 190 ns (210) after the
+speed pin rises and 150 ns (165) after it falls. The planted fault for the
+model is Cm2 at a tenth of its value (tests/faults/cm2.patch), after which
+the model settles in 75 ns, the whole vref phase, at every corner; Cm1 ten
+times too large, the slip first planned, leaves settling within 60 ns
+(runs/2026-12-26_fault_trials, design notes "A fault that moved no row").
+
+The model's records at tt (``make record-kicks``,
+runs/2026-12-26_record_kicks): over 10,000 fast-mode kicks whose charge
+follows a fixed-seed sequence of 12-bit codes, the worst error 60 ns after
+a kick is -64 uV (0.26 LSB of 244 uV, at code 4089), the mean -24.5 uV and
+sigma 15.7 uV, correlated with the code at -0.974 and with the previous
+code at -0.04, and every kick settles to 1 mV within 17.5 ns and to half an
+LSB within 46.1 ns. ``make record-switch`` (runs/2026-12-26_record_switch):
+with kicks running from the edge, the model's kicks settle within 60 ns from
+the seventh after the speed pin rises (0.6 us) and within 600 ns from the
+third after it falls (2 us), and settle in 17.6 ns and 107.8 ns once the
+gaps are over, against 18.1 ns and 107.5 ns on the transistors (mode_switch
+parts 3 and 4); on top_lp's kicks the model settles in 108.0 ns against the
+transistors' 107.1 ns.
+
 The extracted buffer settles faster in fast mode than the schematic with
 its estimated loads did, and up to 18 ns slower in low-power mode at tt,
 ss_cold and ss_hot. The first drawn cut lost 19 deg of the Miller loop's
 margin to long tracks on v1, a and v2 (design notes, "The first drawn
 buffer"), and Magic's netlist, a transistor for every finger, made the
 sign-off 1.7 times slower until the fingers were joined ("Every finger a
-transistor"). The whole-reference sign-off took 91 CPU minutes (the
-longest are mode_switch, 21, trim, 15, and tc, 12; bench_times.txt), 14
-minutes on 8 cores with the start-up fault. Every operating point starts
+transistor"). In CI the whole-reference rows took 556 s on 8 cores and 70
+CPU minutes of benches (the longest are the model bench, 14, mode_switch,
+11, and trim, 10; bench_times.txt), and its two faults 346 s. Every
+operating point starts
 from a generated guess (design notes, "Every operating point stepped
 gmin"), and no run reached ngspice's transient fallback. Against the first
 complete reference (runs/2026-12-25_first_reference): idd_fast rose from
