@@ -72,12 +72,11 @@ def simulate(deck, folder, judged=True):
     return log
 
 
-def fit_blocks(work, corner, vdd):
+def fit_blocks(work, corner):
     logs = {name: simulate(HERE/f"{name}.spice", work/name) for name in BLOCKS}
 
     statics = fit.static_points(logs["static"])
     paths = []
-    c_dec = None
     for mode in fit.MODES:
         freq, sink, rest, c_dec = fit.admittance(work/"admittance"/f"admittance_{mode}.txt")
         paths.append(fit.fit_response(freq, [sink, rest])[0])
@@ -142,8 +141,8 @@ def run_bench(compiled, kicks, speed, vdd, stop, log, wave=None, every=1, probe=
     if probe is not None:
         command.append(f"+probe={probe}")
     result = subprocess.run(command, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
     output = result.stdout + result.stderr
+    log.write_text(output)
     if result.returncode != 0 or "FATAL" in output or "$finish called" not in output:
         raise BenchError(f"the model stopped: {output.strip()[-300:]}")
 
@@ -181,7 +180,7 @@ def main():
     gap = fit.instance_setting(text, "xclock", "tgap")
 
     # the model, fitted here, on those kicks
-    figures = fit_blocks(work, corner, vdd)
+    figures = fit_blocks(work, corner)
     time, vref, plate = run_model(work, vdd, tstart, tper, tref, gap, kicks, MODEL_STEP*2)
     model, model_each, model_static = settle.worst_settle(time, vref, plate, tstart, tper, tref, kicks, last,
                                                           MODEL_STEP*2)
