@@ -127,9 +127,11 @@ ss_cold and ss_hot. The first drawn cut lost 19 deg of the Miller loop's
 margin to long tracks on v1, a and v2 (design notes, "The first drawn
 buffer"), and Magic's netlist, a transistor for every finger, made the
 sign-off 1.7 times slower until the fingers were joined ("Every finger a
-transistor"). In CI the whole-reference rows took 556 s on 8 cores and 70
-CPU minutes of benches (the longest are the model bench, 14, mode_switch,
-11, and trim, 10; bench_times.txt), and its two faults 346 s. Every
+transistor"). CI on a clean clone of b34b756 took 1,118 s on 8 cores
+(runs/2026-12-26_model/ci_b34b756.txt): the whole-reference rows 578 s and
+73 CPU minutes of benches (the longest are the model bench, 14, mode_switch,
+12, and trim, 10), its two faults 382 s, and the drawn buffer's own
+sign-off ended `SIGNOFF PASS` with its layout fault caught. Every
 operating point starts
 from a generated guess (design notes, "Every operating point stepped
 gmin"), and no run reached ngspice's transient fallback. Against the first
