@@ -109,14 +109,15 @@ records: netlist
 
 # Long records on the real-number model, outside CI. Each fits the model at
 # MODEL_CORNER (the model bench, with its own transistor kicks), then runs
-# the record; record-switch also runs the transistors' mode_switch parts at
-# that corner to print beside it. Output and failures go under runs/.
+# the record; record-switch also runs the transistors' mode_switch parts and
+# top_lp at that corner to print beside it. Output and failures go under runs/.
 MODEL_CORNER ?= tt
+MODEL_FIT := signoff sim signoff/blaref.toml model --corner $(MODEL_CORNER) --out build/records/model
 MODEL_RUN := build/records/model/spec/model/$(MODEL_CORNER)
 .PHONY: record-kicks record-switch
 record-kicks: netlist
 	@record=runs/$$(date +%F)_record_kicks; mkdir -p $$record; \
-	one="signoff sim signoff/blaref.toml model --corner $(MODEL_CORNER) --out build/records/model"; \
+	one="$(MODEL_FIT)"; \
 	two="$(PYTHON) model/records.py kicks $(MODEL_RUN) build/records/kicks --count 10000 --seed 1 --jobs $(JOBS)"; \
 	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
 	{ $$one && $$two; } 2>&1 | tee $$record/output.txt; \
@@ -124,7 +125,7 @@ record-kicks: netlist
 
 record-switch: netlist
 	@record=runs/$$(date +%F)_record_switch; mkdir -p $$record; \
-	one="signoff sim signoff/blaref.toml model --corner $(MODEL_CORNER) --out build/records/model"; \
+	one="$(MODEL_FIT)"; \
 	two="signoff sim signoff/records/blaref.toml mode_switch_through --at part=1,2,3,4 --corner $(MODEL_CORNER) -j 4 --out build/records/switch_tran"; \
 	three="signoff sim signoff/blaref.toml top_lp --corner $(MODEL_CORNER) --out build/records/top_lp"; \
 	four="$(PYTHON) model/records.py switch $(MODEL_RUN) build/records/switch --transistors build/records/transistors.txt"; \

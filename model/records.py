@@ -180,11 +180,12 @@ def record_kicks(run, out, count, seed, jobs):
             raise RecordError(f"{probe} holds {len(data)} kicks of {kicks}")
         return first, data
 
+    plan = chunks(count, jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        parts = list(pool.map(job, enumerate(chunks(count, jobs))))
+        parts = list(pool.map(job, enumerate(plan)))
 
-    overlap = replay_mismatch(parts, chunks(count, jobs))
-    values = np.concatenate([data[kept - first:] for (first, data), (_, kept, _) in zip(parts, chunks(count, jobs))])
+    overlap = replay_mismatch(parts, plan)
+    values = np.concatenate([data[kept - first:] for (first, data), (_, kept, _) in zip(parts, plan)])
     if len(values) != count:
         raise RecordError(f"{len(values)} kicks recorded of {count}")
     errors = values[:, 2] - static[1]
