@@ -42,10 +42,11 @@ $(GDS): layout/buffer.py
 
 # Magic's netlist of the buffer has every finger as a device; the whole
 # reference simulates it with the parallel fingers joined, which takes 40% off
-# the sign-off's time (signoff checks that it matches the schematic)
+# the sign-off's time (signoff checks that it matches the schematic); each
+# joined device takes its schematic name, so a bench can read its current
 $(MERGED): $(GDS) build/netlist/buffer.spice scripts/merge_fingers.py
 	signoff extract signoff/buffer.toml buffer
-	$(PYTHON) scripts/merge_fingers.py build/extracted/buffer.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/buffer.spice $@ build/netlist/buffer.spice
 
 layout: $(GDS)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }

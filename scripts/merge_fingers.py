@@ -1,10 +1,12 @@
-"""Merge the extracted buffer's parallel fingers: python3 scripts/merge_fingers.py IN OUT.
+"""Merge the extracted buffer's parallel fingers: python3 scripts/merge_fingers.py IN OUT [SCHEMATIC].
 
 Magic extracts every finger as a transistor of its own. Fingers with the same
 model, gate, bulk, source/drain pair, length and width become one device with
 ng fingers, their widths and junction areas and perimeters summed. A device
 whose four terminals are one net (a dummy) is dropped. Every capacitor and
-every other line is kept as it is.
+every other line is kept as it is. Given the schematic netlist, a merged
+device takes the name of the schematic device (or array) with the same model,
+terminals and length, so that benches can read one device's current in both.
 """
 
 import re
@@ -34,7 +36,24 @@ def lines_of(text):
     return joined
 
 
-def merge(text):
+def schematic_names(text):
+    """Schematic device names by (model, gate, bulk, drain/source pair, l);
+    the instances of an array (XMN13[0] to XMN13[5]) give one name."""
+    names = {}
+    for line in lines_of(text):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx" or len(fields) < 6 or fields[5] not in MOS:
+            continue
+        name, drain, gate, source, bulk, model = fields[:6]
+        length = next((field.split("=", 1)[1] for field in fields[6:] if field.lower().startswith("l=")), None)
+        if length is None:
+            raise SystemExit(f"{name}: no l in the schematic")
+        key = (model, gate, bulk, tuple(sorted((drain, source))), number(length))
+        names.setdefault(key, set()).add(re.sub(r"\[\d+\]$", "", name))
+    return names
+
+
+def merge(text, names=None):
     out = []
     devices = {}
     for line in lines_of(text):
@@ -71,6 +90,14 @@ def merge(text):
                 device["sums"][field] += number(params[source_field])
         device["ng"] += 1
 
+    # a schematic name is taken only by the one merged device that matches it
+    chosen = {}
+    for key, device in devices.items():
+        found = names.get((key[0], key[1], key[2], key[3], number(device["rest"]["l"])), set()) if names else set()
+        if len(found) == 1:
+            chosen[key] = next(iter(found))
+    taken = list(chosen.values())
+
     text_out = []
     for item in out:
         if isinstance(item, str):
@@ -84,21 +111,32 @@ def merge(text):
             if sums[field]:
                 params.append(f"{field}={sums[field] * scale:.6g}{unit}")
         params += [f"{k}={v}" for k, v in device["rest"].items() if k not in ("w", "l")]
-        text_out.append(" ".join([device["name"], device["drain"], gate, device["source"], bulk, model]
+        name = device["name"]
+        if item in chosen and taken.count(chosen[item]) == 1:
+            name = chosen[item]
+        text_out.append(" ".join([name, device["drain"], gate, device["source"], bulk, model]
                                  + params))
     return "\n".join(text_out) + "\n"
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: merge_fingers.py IN OUT")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: merge_fingers.py IN OUT [SCHEMATIC]")
     source = Path(argv[1])
     if not source.is_file():
         raise SystemExit(f"no netlist at {source}")
     text = source.read_text()
     if not re.search(r"^\.subckt ", text, re.M) or not re.search(r"^\.ends", text, re.M):
         raise SystemExit(f"{source} holds no complete subcircuit")
-    merged = merge(text)
+    names = None
+    if len(argv) == 4:
+        schematic = Path(argv[3])
+        if not schematic.is_file():
+            raise SystemExit(f"no schematic netlist at {schematic}")
+        names = schematic_names(schematic.read_text())
+        if not names:
+            raise SystemExit(f"{schematic} holds no transistor")
+    merged = merge(text, names)
     Path(argv[2]).write_text("* fingers merged by scripts/merge_fingers.py from " + source.name + "\n" + merged)
 
 

@@ -9,14 +9,16 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts/merge_fingers.py"
 CASE = ROOT / "tests/cases/fingers.spice"
+SCHEMATIC = ROOT / "tests/cases/fingers_schematic.spice"
 
 
-def run(text=None, source=None):
+def run(text=None, source=None, schematic=None):
     folder = pathlib.Path(tempfile.mkdtemp())
     if source is None:
         source = folder / "in.spice"
         source.write_text(text)
-    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(folder / "out.spice")],
+    extra = [] if schematic is None else [str(schematic)]
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(folder / "out.spice")] + extra,
                             capture_output=True, text=True)
     out = folder / "out.spice"
     return result.returncode, out.read_text() if out.exists() else ""
@@ -55,6 +57,26 @@ class MergeFingers(unittest.TestCase):
         text = run(source=CASE)[1]
         self.assertIn("C0 out vdd 1.5f", text)
         self.assertIn(".ends pair", text)
+
+    def test_schematic_names(self):
+        # X2 alone matches the array XMB; X0 and X3 both match XMA, so they
+        # keep Magic's names
+        code, text = run(source=CASE, schematic=SCHEMATIC)
+        self.assertEqual(code, 0)
+        merged = devices(text)
+        self.assertEqual(merged["XMB"][0], ["out", "tail", "tail", "vdd", "sg13_hv_pmos"])
+        self.assertIn("X0", merged)
+        self.assertIn("X3", merged)
+        self.assertNotIn("XMA", merged)
+        self.assertNotIn("X2", merged)
+
+    def test_bad_schematic_fails(self):
+        self.assertNotEqual(run(source=CASE, schematic=pathlib.Path("/nonexistent/s.spice"))[0], 0)
+        self.assertNotEqual(run(source=CASE, schematic=CASE.parent / "fingers_none.spice")[0], 0)
+        no_length = SCHEMATIC.read_text().replace(" l=0.5u", "")
+        folder = pathlib.Path(tempfile.mkdtemp())
+        (folder / "s.spice").write_text(no_length)
+        self.assertNotEqual(run(source=CASE, schematic=folder / "s.spice")[0], 0)
 
     def test_bad_inputs_fail(self):
         self.assertNotEqual(run(source=pathlib.Path("/nonexistent/in.spice"))[0], 0)
