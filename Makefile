@@ -137,6 +137,39 @@ record-switch: netlist
 	  $$four; } 2>&1 | tee $$record/output.txt; \
 	exit $${PIPESTATUS[0]}
 
+# The load with which vref still settles, outside CI: top_fast and
+# kick_small with 0, 10 and 20 pF more on vref at the five sign-off
+# corners, tabulated as fast settling and overshoot ratio per corner and
+# load. signoff sim exits 0 when a run prints nothing, so the table marks a
+# missing figure and the target then fails, after the record is written.
+LOAD_CORNERS ?= $(RECORD_CORNERS)
+LOAD_EXTRA := 0p,10p,20p
+.PHONY: load-range
+load-range: netlist
+	@record=runs/$$(date +%F)_load_range; mkdir -p $$record; \
+	command="signoff sim signoff/blaref.toml top_fast kick_small --at extra_load=$(LOAD_EXTRA) --corner $(LOAD_CORNERS) -j $(JOBS) --out build/load_range"; \
+	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	$$command 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
+	cp build/load_range/spec/table.md build/load_range/spec/values.csv $$record/; \
+	grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/load_range/spec/*/*/run.log | sed 's|^build/load_range/spec/||' >$$record/figures.txt; \
+	awk -F' = ' -v corners=$(LOAD_CORNERS) -v loads=$(LOAD_EXTRA) ' \
+	  { split($$1, part, "/"); name = part[3]; sub(/^run.log:/, "", name); value[part[1], part[2], name] = $$2 } \
+	  END { \
+	    print "| corner | extra load on vref | fast settling (ns) | overshoot ratio |"; \
+	    print "|---|---|---|---|"; \
+	    count = split(corners, corner, ","); sizes = split(loads, load, ","); missing = 0; \
+	    for (i = 1; i <= count; i++) for (j = 1; j <= sizes; j++) { \
+	      run = corner[i] "_extra_load_" load[j]; \
+	      settle = value["top_fast", run, "settle_ns"]; ratio = value["kick_small", run, "overshoot_ratio"]; \
+	      if (settle == "") { settle = "no figure"; missing++ } else settle = sprintf("%.1f", settle); \
+	      if (ratio == "") { ratio = "no figure"; missing++ } else ratio = sprintf("%.2f", ratio); \
+	      size = load[j]; sub(/p$$/, " pF", size); \
+	      printf "| %s | %s | %s | %s |\n", corner[i], size, settle, ratio; \
+	    } \
+	    exit (missing > 0) }' $$record/figures.txt | tee $$record/load_range.md; \
+	test $${PIPESTATUS[0]} -eq 0 || { echo "load-range: a run printed no figure"; status=1; }; \
+	exit $$status
+
 # The datasheet's typical curves: the benches that write them, once at tt
 # with no mismatch, into build/curves, then the plots in doc/. signoff sim
 # exits 0 even when a bench prints nothing, so the plot script checks every

@@ -20,6 +20,20 @@ xdm_gnd top g_gndb top vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xcs top vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .ends adc_load
 
+* The same network with its ground switch going to a reset node, for kicks
+* of less than the full charge
+.subckt adc_load_reset vref vss reset ck_ref ck_refb ck_gnd ck_gndb
+rg_ref ck_ref g_ref 50
+rg_refb ck_refb g_refb 50
+rg_gnd ck_gnd g_gnd 50
+rg_gndb ck_gndb g_gndb 50
+xsw_ref vref g_ref top vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xdm_ref vref g_refb vref vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xsw_gnd top g_gnd reset vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xdm_gnd top g_gndb top vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xcs top vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+.ends adc_load_reset
+
 * Bench clock at vdd level with 1 ns edges. Phases run edge start to edge
 * start: vref phase tref, gap tgap, ground phase tgnd, gap tgap. The first
 * kick lands at tstart; before it the plate is held at ground, so the DC point

@@ -1,6 +1,6 @@
 * Kick analysis for top_fast and top_lp. The bench has run the transient with
 * a maximum step of tstep and set tstart, tper, tref, twin (the settling
-* limit), nkick and nlast.
+* limit), nkick and nlast (the periods of the supply-current average).
 * Settling is measured against the static vref before the first kick, not
 * against the value just before each kick, so that a slow tail which builds
 * up from kick to kick counts in full.

@@ -17,7 +17,6 @@ xclock ck_ref ck_refb ck_gnd ck_gndb 0 adc_clock tstart={kstart} tper={kper} tre
 .control
 let tsw = 0.2u
 let nkick = 10
-let nlast = 9
 save v(vref) v(xadc.top) v(xref.xcore.vset) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) v(part_flag)
 save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
 set st_core = xref.xcore

@@ -2,13 +2,16 @@
 .include $ROOT/spice/blaref.spice
 .include $ROOT/benches/adc_load.spice
 .include $ROOT/benches/pins.spice
-.param speed=1 trimcode=0
+.param speed=1 trimcode=0 extra_load=0
 .include $ROOT/spice/nodeset.inc
 
 vvdd vdd 0 {vdd}
 xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref blaref
 xadc vref 0 ck_ref ck_refb ck_gnd ck_gndb adc_load
 xclock ck_ref ck_refb ck_gnd ck_gndb 0 adc_clock tstart=0.5u tper=100n tref=75n tgap=2.5n
+
+* extra load on vref (F), a square plate at the nominal 1.5 fF/um2
+xload vref 0 cap_cmim w={1e-6*sqrt(extra_load/1.5e-15)} l={1e-6*sqrt(extra_load/1.5e-15)} m=1
 
 .control
 let tstart = 0.5u

@@ -176,13 +176,13 @@ def main():
     deck = ROOT/"benches/top_fast.spice"
     text = deck.read_text()
     tstart, tper, tref, step = (fit.deck_setting(text, name) for name in ("tstart", "tper", "tref", "tstep"))
-    kicks, last = (int(fit.deck_setting(text, name)) for name in ("nkick", "nlast"))
+    kicks = int(fit.deck_setting(text, "nkick"))
     gap = fit.instance_setting(text, "xclock", "tgap")
 
     # the model, fitted here, on those kicks
     figures = fit_blocks(work, corner)
     time, vref, plate = run_model(work, vdd, tstart, tper, tref, gap, kicks, MODEL_STEP*2)
-    model, model_each, model_static = settle.worst_settle(time, vref, plate, tstart, tper, tref, kicks, last,
+    model, model_each, model_static = settle.worst_settle(time, vref, plate, tstart, tper, tref, kicks,
                                                           MODEL_STEP*2)
     figures["settle_ns"] = model*1e9
 
@@ -194,7 +194,7 @@ def main():
     try:
         data = fit.read_table(work/"top_fast"/"kicks.txt", 4)
         tran, tran_each, tran_static = settle.worst_settle(data[:, 0], data[:, 1], data[:, 3], tstart, tper,
-                                                           tref, kicks, last, step)
+                                                           tref, kicks, step)
     except (fit.FitError, settle.SettleError) as error:
         tran = None
         print(f"model bench: no comparison, the transistors' kicks cannot be judged: {error}")

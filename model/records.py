@@ -262,7 +262,7 @@ def record_switch(run, out, transistors=None):
     # low-power kicks as top_lp runs them, judged as top_lp judges them
     deck = (HERE.parent/"benches/top_lp.spice").read_text()
     tstart, tper, tref, step = (fit.deck_setting(deck, name) for name in ("tstart", "tper", "tref", "tstep"))
-    kicks, last = (int(fit.deck_setting(deck, name)) for name in ("nkick", "nlast"))
+    kicks = int(fit.deck_setting(deck, "nkick"))
     gap = fit.instance_setting(deck, "xclock", "tgap")
     folder = out/"top_lp"
     folder.mkdir(exist_ok=True)
@@ -272,7 +272,7 @@ def record_switch(run, out, transistors=None):
     bench.run_bench(compiled, schedule, speed, vdd, starts[-1] + tper, folder/"model.log", wave=folder/"wave.txt",
                     every=round(step/bench.MODEL_STEP))
     data = fit.read_table(folder/"wave.txt", 4)
-    worst, each, _ = settle.worst_settle(data[:, 0]*1e-9, data[:, 1], data[:, 2], tstart, tper, tref, kicks, last, step)
+    worst, each, _ = settle.worst_settle(data[:, 0]*1e-9, data[:, 1], data[:, 2], tstart, tper, tref, kicks, step)
     print(f"lp_kicks_settle_ns = {worst*1e9:.6g}")
     print("lp kicks as top_lp judges them (ns): " + " ".join(f"{value*1e9:.1f}" for value in each))
 

@@ -1,6 +1,6 @@
 """Kick settling as top_fast and top_lp measure it (benches/kicks.inc and
-kick_loop.inc): against the static vref before the first kick, over the
-first kick and the last few."""
+kick_loop.inc): against the static vref before the first kick, over every
+kick."""
 
 import numpy as np
 
@@ -45,14 +45,14 @@ def kick_settle(time, vref, plate, start, tref, static, step, tolerance=1e-3):
     return float(np.max(time[late])) + step - start
 
 
-def judged_kicks(count, last):
-    """Indices of the kicks that the settling benches judge: the first and the last few."""
-    if count < 1 or not 0 <= last <= count:
-        raise SettleError(f"{count} kicks with the last {last} judged")
-    return sorted({0} | set(range(count - last, count)))
+def judged_kicks(count):
+    """Indices of the kicks that the settling benches judge: every one."""
+    if count < 1:
+        raise SettleError(f"{count} kicks to judge")
+    return list(range(count))
 
 
-def worst_settle(time, vref, plate, tstart, tper, tref, count, last, step):
+def worst_settle(time, vref, plate, tstart, tper, tref, count, step):
     """Worst settling over the judged kicks, and each of them."""
     time = np.asarray(time, float)
     vref = np.asarray(vref, float)
@@ -65,7 +65,7 @@ def worst_settle(time, vref, plate, tstart, tper, tref, count, last, step):
         raise SettleError("the waveform ends before the last kick's vref phase")
     static = static_vref(time, vref, tstart)
     each = [kick_settle(time, vref, plate, tstart + index*tper, tref, static, step)
-            for index in judged_kicks(count, last)]
+            for index in judged_kicks(count)]
     return max(each), each, static
 
 

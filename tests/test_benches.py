@@ -79,6 +79,28 @@ class Settling(unittest.TestCase):
                        fake_tfirst="0.6u")
         self.assertAlmostEqual(fig["settle_ns"], 64.2, delta=3)
 
+    def test_extra_load(self):
+        # 10 pF more on vref: the dip is 2/32 of 1 V and tau = 32 pF / 2 mS,
+        # so 16.0 ns x ln(62.5 mV / 1 mV) = 66.2 ns plus the switch edge
+        _, fig = bench("top_fast", "rc_extra_load", extra_load="10p")
+        self.assertAlmostEqual(fig["settle_ns"], 68.1, delta=3)
+
+    def test_worst_kick_in_the_middle(self):
+        # the follower is slow around kick 5 alone (5.7 mV off at 40 ns in
+        # fast mode), which neither the first kick nor the last few see
+        text = (ROOT / FAKE).read_text()
+        for name, begin, end, slow, want, delta in [("top_fast", 0.85e-6, 0.99e-6, "1.6m", 64.2, 3),
+                                                    ("top_lp", 5.9e-6, 6.9e-6, "1m", 2 * 51.5, 6)]:
+            with self.subTest(bench=name):
+                window = text.replace("(time < fake_tfirst ? fake_gm_first : fake_gm)",
+                                      f"((time >= {begin}) && (time < {end}) ? {slow} : fake_gm)")
+                self.assertNotEqual(window, text)
+                case = OUT / f"fake_slow_middle_{name}.spice"
+                OUT.mkdir(parents=True, exist_ok=True)
+                case.write_text(window)
+                _, fig = bench(name, "middle_slow", swap=str(case.relative_to(ROOT)))
+                self.assertAlmostEqual(fig["settle_ns"], want, delta=delta)
+
 
 class ModeSwitch(unittest.TestCase):
     # the stand-in follower recovers in 51.5 ns (52.5 ns at 1 MHz) in either
@@ -122,6 +144,132 @@ class ModeSwitch(unittest.TestCase):
     def test_unknown_part(self):
         output, fig = bench("mode_switch", "part_5", part=5)
         self.assertEqual(fig, {})
+        self.assertIn("no figures", output)
+
+
+class KickSmall(unittest.TestCase):
+    # The stand-in's follower becomes a stiff source that rings as
+    # A exp(-sigma t) sin(omega t) below vset from the kick on. Its first
+    # extremum is the dip, and the next one above vset is smaller by
+    # exp(-sigma pi / omega) exactly.
+
+    def ring_reference(self):
+        text = (ROOT / FAKE).read_text()
+        follower = "bfast vss out i='(time < fake_tfirst ? fake_gm_first : fake_gm)*(v(vset) - v(s3))'"
+        self.assertIn(follower, text)
+        since = "max(time - fake_kick, 0)"
+        ring = "v='v(vset) - v(fast)/v(vdd)*fake_amp_fast*exp(-fake_sigma_fast*{0})*sin(fake_omega_fast*{0})" \
+               " - (1 - v(fast)/v(vdd))*fake_amp_lp*exp(-fake_sigma_lp*{0})*sin(fake_omega_lp*{0})'".format(since)
+        text = text.replace(follower, "bring out vss " + ring)
+        text += ".param fake_kick=0 fake_amp_fast=0 fake_sigma_fast=1 fake_omega_fast=1\n"
+        text += ".param fake_amp_lp=0 fake_sigma_lp=1 fake_omega_lp=1\n"
+        case = OUT / "fake_ring.spice"
+        OUT.mkdir(parents=True, exist_ok=True)
+        case.write_text(text)
+        return str(case.relative_to(ROOT))
+
+    @staticmethod
+    def kick_time():
+        text = (ROOT / "benches/kick_small.spice").read_text()
+        return re.search(r"^let tk = (\S+)$", text, re.M).group(1)
+
+    @staticmethod
+    def ring(amplitude, ratio, frequency):
+        # dip and overshoot (V) and their times after the kick (s)
+        omega = 2 * math.pi * frequency
+        sigma = -math.log(ratio) * omega / math.pi
+        first = math.atan(omega / sigma) / omega
+        dip = amplitude * math.exp(-sigma * first) * math.sin(omega * first)
+        return {"sigma": sigma, "omega": omega, "dip": dip, "dip_time": first,
+                "over": dip * ratio, "over_time": first + math.pi / omega}
+
+    def run_ring(self, case, fast, low, load=None):
+        params = {"fake_kick": self.kick_time(), "fake_ve": ve_nominal()}
+        for mode, (amplitude, wave) in (("fast", fast), ("lp", low)):
+            params[f"fake_amp_{mode}"] = amplitude
+            params[f"fake_sigma_{mode}"] = wave["sigma"]
+            params[f"fake_omega_{mode}"] = wave["omega"]
+        swap = {"spice/blaref.spice": self.ring_reference(), **NO_GUESS}
+        if load:
+            swap["benches/adc_load.spice"] = load
+        output, found = deckrun.run(ROOT / "benches/kick_small.spice", OUT / f"kick_small_{case}",
+                                    cells=CELLS, swap=swap, params=params)
+        return output, {key: values[-1] for key, values in found.items()}
+
+    def assert_no_figures(self, fig):
+        for mode in ("fast", "lp"):
+            for figure in ("dip_mv", "dip_ns", "overshoot_mv", "overshoot_ns", "ratio"):
+                self.assertNotIn(f"{mode}_{figure}", fig)
+        self.assertNotIn("overshoot_ratio", fig)
+
+    def test_worse_mode_picked_in_both_orders(self):
+        # the mode with the smaller dip and overshoot rings worse, either way round
+        small = (3e-3, 0.6, 100e6)
+        large = (9e-3, 0.3, 25e6)
+        for worse, better, fast, low in (("fast", "lp", small, large), ("lp", "fast", large, small)):
+            with self.subTest(worse=worse):
+                waves = {"fast": self.ring(*fast), "lp": self.ring(*low)}
+                _, fig = self.run_ring(f"ring_{worse}_worse", (fast[0], waves["fast"]), (low[0], waves["lp"]))
+                for mode, wave in waves.items():
+                    self.assertAlmostEqual(fig[f"{mode}_dip_mv"], wave["dip"] * 1e3, delta=0.01 * wave["dip"] * 1e3)
+                    self.assertAlmostEqual(fig[f"{mode}_overshoot_mv"], wave["over"] * 1e3,
+                                           delta=0.01 * wave["dip"] * 1e3)
+                    # within one maximum step, a thousandth of the clock period
+                    step = 0.1 if mode == "fast" else 1.0
+                    self.assertAlmostEqual(fig[f"{mode}_dip_ns"], wave["dip_time"] * 1e9, delta=step)
+                    self.assertAlmostEqual(fig[f"{mode}_overshoot_ns"], wave["over_time"] * 1e9, delta=step)
+                self.assertAlmostEqual(fig["fast_ratio"], fast[1], delta=0.01)
+                self.assertAlmostEqual(fig["lp_ratio"], low[1], delta=0.01)
+                self.assertAlmostEqual(fig["overshoot_ratio"], 0.6, delta=0.01)
+                self.assertGreater(fig[f"{better}_dip_mv"], fig[f"{worse}_dip_mv"])
+                self.assertGreater(fig[f"{better}_overshoot_mv"], fig[f"{worse}_overshoot_mv"])
+
+    def test_recovery_without_overshoot(self):
+        # the plain follower recovers from below and never overshoots
+        _, fig = bench("kick_small", "rc")
+        for mode in ("fast", "lp"):
+            self.assertGreater(fig[f"{mode}_dip_mv"], 1)
+            self.assertLess(fig[f"{mode}_dip_mv"], 9.1)
+            self.assertEqual(fig[f"{mode}_overshoot_mv"], 0)
+        self.assertEqual(fig["overshoot_ratio"], 0)
+
+    def test_extra_load(self):
+        # 10 pF more beside the 22 pF takes the shared charge's dip to about
+        # 22/32 of its value; the follower's answer within the edge moves it
+        # a little
+        _, plain = bench("kick_small", "rc")
+        _, loaded = bench("kick_small", "rc_extra_load", extra_load="10p")
+        for mode in ("fast", "lp"):
+            self.assertAlmostEqual(loaded[f"{mode}_dip_mv"] / plain[f"{mode}_dip_mv"], 22 / 32, delta=0.05)
+
+    def test_no_dip_in_one_mode(self):
+        wave = self.ring(4e-3, 0.6, 100e6)
+        output, fig = self.run_ring("ring_no_fast_dip", (0, wave), (4e-3, wave))
+        self.assert_no_figures(fig)
+        self.assertIn("state check failed: the kick moved vref", output)
+
+    def test_clock_that_never_kicks(self):
+        text = (ROOT / "benches/adc_load.spice").read_text()
+        stuck = text.replace("vck_ref ck_ref vss pulse(0 {vdd} {tstart}", "vck_ref ck_ref vss pulse(0 0 {tstart}")
+        self.assertNotEqual(stuck, text)
+        case = OUT / "adc_load_stuck_small.spice"
+        OUT.mkdir(parents=True, exist_ok=True)
+        case.write_text(stuck)
+        wave = self.ring(4e-3, 0.6, 100e6)
+        output, fig = self.run_ring("ring_stuck", (4e-3, wave), (4e-3, wave), load=str(case.relative_to(ROOT)))
+        self.assert_no_figures(fig)
+        self.assertIn("state check failed: the kick moved vref", output)
+
+    def test_missing_plate(self):
+        text = (ROOT / "benches/adc_load.spice").read_text()
+        renamed = re.sub(r"\btop\b", "plate", text)
+        self.assertNotEqual(renamed, text)
+        case = OUT / "adc_load_no_top.spice"
+        OUT.mkdir(parents=True, exist_ok=True)
+        case.write_text(renamed)
+        wave = self.ring(4e-3, 0.6, 100e6)
+        output, fig = self.run_ring("ring_no_top", (4e-3, wave), (4e-3, wave), load=str(case.relative_to(ROOT)))
+        self.assert_no_figures(fig)
         self.assertIn("no figures", output)
 
 
@@ -262,6 +410,7 @@ class StateCheck(unittest.TestCase):
         "psrr": ["psrr_10k_db", "psrr_10m_db", "psrr_lp_10m_db"], "startup": ["t_ready_us", "vce_max_v"],
         "mode_switch": ["switch_fast_ns", "switch_lp_ns"],
         "supply_step": ["step_fast_mv", "step_fast_recover_ns", "step_lp_mv"],
+        "kick_small": ["fast_ratio", "lp_ratio", "overshoot_ratio"],
     }
 
     def test_dead_reference(self):

@@ -253,9 +253,9 @@ class Settling(unittest.TestCase):
         sigma = 1/(5e-9)
         starts = [500e-9 + index*100e-9 for index in range(4)]
         time, vref, plate = kick_waveform(starts, [sigma]*4)
-        worst, each, static = settle.worst_settle(time, vref, plate, 500e-9, 100e-9, 75e-9, 4, 2, self.step)
+        worst, each, static = settle.worst_settle(time, vref, plate, 500e-9, 100e-9, 75e-9, 4, self.step)
         wanted = last_exceedance(sigma)
-        self.assertEqual(len(each), 3)
+        self.assertEqual(len(each), 4)
         self.assertAlmostEqual(static, 1.0, delta=1e-12)
         self.assertLess(abs(worst - wanted - self.step), self.step + 1e-12)
 
@@ -274,10 +274,30 @@ class Settling(unittest.TestCase):
         starts = [500e-9 + index*100e-9 for index in range(3)]
         for sigmas in ([slow, fast, fast], [fast, fast, slow]):
             time, vref, plate = kick_waveform(starts, sigmas)
-            worst, each, _ = settle.worst_settle(time, vref, plate, 500e-9, 100e-9, 75e-9, 3, 1, self.step)
-            self.assertEqual(len(each), 2)
+            worst, each, _ = settle.worst_settle(time, vref, plate, 500e-9, 100e-9, 75e-9, 3, self.step)
+            self.assertEqual(len(each), 3)
             self.assertLess(abs(worst - last_exceedance(slow) - self.step), self.step + 1e-12)
             self.assertGreater(worst - min(each), 5e-9)
+
+    def test_slow_kick_in_the_middle(self):
+        # kick 5 of 20 rings out slowly, its envelope 3.5 mV at 40 ns where
+        # the others are at 0.16 mV
+        slow, fast = 1/(15e-9), 1/(7e-9)
+        starts = [500e-9 + index*100e-9 for index in range(20)]
+        sigmas = [fast]*20
+        sigmas[4] = slow
+        time, vref, plate = kick_waveform(starts, sigmas)
+        worst, each, _ = settle.worst_settle(time, vref, plate, 500e-9, 100e-9, 75e-9, 20, self.step)
+        self.assertEqual(len(each), 20)
+        self.assertEqual(int(np.argmax(each)), 4)
+        self.assertLess(abs(worst - last_exceedance(slow) - self.step), self.step + 1e-12)
+        self.assertGreater(worst - last_exceedance(fast), 20e-9)
+
+    def test_every_kick_judged(self):
+        self.assertEqual(settle.judged_kicks(20), list(range(20)))
+        self.assertEqual(settle.judged_kicks(1), [0])
+        with self.assertRaises(settle.SettleError):
+            settle.judged_kicks(0)
 
     def test_a_kick_that_did_not_happen(self):
         starts = [500e-9, 600e-9]
@@ -285,10 +305,10 @@ class Settling(unittest.TestCase):
         grounded = plate.copy()
         grounded[time > 550e-9] = 0.0
         with self.assertRaises(settle.SettleError):
-            settle.worst_settle(time, vref, grounded, 500e-9, 100e-9, 75e-9, 2, 1, self.step)
+            settle.worst_settle(time, vref, grounded, 500e-9, 100e-9, 75e-9, 2, self.step)
         flat = np.where(time > 550e-9, 1.0, vref)
         with self.assertRaises(settle.SettleError):
-            settle.worst_settle(time, flat, plate, 500e-9, 100e-9, 75e-9, 2, 1, self.step)
+            settle.worst_settle(time, flat, plate, 500e-9, 100e-9, 75e-9, 2, self.step)
 
     def test_lobe_at_the_band(self):
         # the fourth lobe peaking just under and just over 1 mV moves
@@ -316,13 +336,13 @@ class Settling(unittest.TestCase):
     def test_garbled_waveforms(self):
         time, vref, plate = kick_waveform([500e-9], [2e8])
         with self.assertRaises(settle.SettleError):
-            settle.worst_settle(time[::-1], vref, plate, 500e-9, 100e-9, 75e-9, 1, 0, self.step)
+            settle.worst_settle(time[::-1], vref, plate, 500e-9, 100e-9, 75e-9, 1, self.step)
         with self.assertRaises(settle.SettleError):
-            settle.worst_settle(time[:100], vref[:100], plate[:100], 500e-9, 100e-9, 75e-9, 1, 0, self.step)
+            settle.worst_settle(time[:100], vref[:100], plate[:100], 500e-9, 100e-9, 75e-9, 1, self.step)
         broken = vref.copy()
         broken[11000] = np.nan
         with self.assertRaises(settle.SettleError):
-            settle.worst_settle(time, broken, plate, 500e-9, 100e-9, 75e-9, 1, 0, self.step)
+            settle.worst_settle(time, broken, plate, 500e-9, 100e-9, 75e-9, 1, self.step)
 
 
 class Records(unittest.TestCase):
