@@ -16,7 +16,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main netlist layout plots schematics nodeset test unit signoff crossings records trim-sweep clean
+.PHONY: all main netlist layout plots schematics nodeset test unit signoff crossings records trim-sweep trim-200 clean
 
 all: main
 
@@ -170,6 +170,23 @@ load-range: netlist
 	test $${PIPESTATUS[0]} -eq 0 || { echo "load-range: a run printed no figure"; status=1; }; \
 	exit $$status
 
+# The fold cascodes under mismatch, outside CI: the mode switch's rise and
+# fall (parts 1 and 2) and the supply step, FOLD_SAMPLES samples at tt, and
+# the least current in MN5A and MN5B as a share of its rest value.
+FOLD_SAMPLES ?= 10
+.PHONY: fold-mismatch
+fold-mismatch: netlist
+	@record=runs/$$(date +%F)_fold_mismatch; mkdir -p $$record; rm -rf build/fold_mismatch; \
+	one="signoff sim signoff/blaref.toml mode_switch --at part=1,2 --corner tt --samples $(FOLD_SAMPLES) -j $(JOBS) --out build/fold_mismatch/switch"; \
+	two="signoff sim signoff/blaref.toml supply_step --corner tt --samples $(FOLD_SAMPLES) -j $(JOBS) --out build/fold_mismatch/step"; \
+	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
+	{ $$one; $$two; } 2>&1 | tee $$record/output.txt; \
+	mkdir -p build/fold_mismatch/spec; \
+	cp -r build/fold_mismatch/switch/spec/mode_switch build/fold_mismatch/step/spec/supply_step build/fold_mismatch/spec/; \
+	grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/fold_mismatch/spec/*/*/run.log | sed 's|^build/fold_mismatch/spec/||' >$$record/figures.txt; \
+	$(PYTHON) scripts/fold_least.py build/fold_mismatch/spec $(FOLD_SAMPLES) | tee $$record/fold.md; \
+	exit $${PIPESTATUS[0]}
+
 # The datasheet's typical curves: the benches that write them, once at tt
 # with no mismatch, into build/curves, then the plots in doc/. signoff sim
 # exits 0 even when a bench prints nothing, so the plot script checks every
@@ -203,6 +220,23 @@ trim-sweep: netlist
 	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \
 	cp build/trim_sweep/spec/table.md build/trim_sweep/spec/values.csv $$folder/; \
 	grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/trim_sweep/spec/trim/*/run.log | sed 's|^build/trim_sweep/spec/trim/||' >$$folder/figures.txt; \
+	exit $$status
+
+# The trim bench at tt over TRIM_SAMPLES mismatch samples, with the fixed
+# seeds that signoff draws, recorded under runs/ with every sample's figures
+# and the window's spread (scripts/trim_window.py). signoff sim exits 0 when
+# a run prints nothing, so the script fails on a sample without its window,
+# after the record is written.
+TRIM_SAMPLES ?= 200
+trim-200: netlist
+	@folder=runs/$$(date +%F)_trim_200; mkdir -p $$folder; \
+	command="signoff sim signoff/blaref.toml trim --corner tt --samples $(TRIM_SAMPLES) -j $(JOBS) --out build/trim_200"; \
+	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$folder/command.txt; \
+	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \
+	cp build/trim_200/spec/table.md build/trim_200/spec/values.csv $$folder/ || status=1; \
+	grep -HE '^[a-z_0-9]+ = [-+0-9.e]+$$' build/trim_200/spec/trim/*/run.log | sed 's|^build/trim_200/spec/trim/||' >$$folder/figures.txt; \
+	$(PYTHON) scripts/trim_window.py $$folder/figures.txt $(TRIM_SAMPLES) 2>&1 | tee $$folder/window.txt; \
+	test $${PIPESTATUS[0]} -eq 0 || { echo "trim-200: not every sample printed its window"; status=1; }; \
 	exit $$status
 
 clean:

@@ -17,8 +17,6 @@ xclock ck_ref ck_refb ck_gnd ck_gndb 0 adc_clock tstart={kstart} tper={kper} tre
 .control
 let tsw = 0.2u
 let nkick = 10
-save v(vref) v(xadc.top) v(xref.xcore.vset) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) v(part_flag)
-save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
 set st_core = xref.xcore
 
 * results live in the const plot, since every analysis opens a new plot
@@ -55,6 +53,8 @@ let part_seen = vector(5)*0
 let part_wanted = vector(5)*0 + 1
 let part_low = vector(5)*0
 let part_high = vector(5)*0
+let part_fold = vector(5)*0
+let part_fold_seen = vector(5)*0
 let shifters_runs = 0
 
 * static points of both modes, pin held
@@ -114,6 +114,11 @@ alterparam tswitch = $&tsw
 alterparam kstart = $&kstart
 alterparam kper = $&tper
 reset
+* A reset drops the device currents from the save list, and a save
+* after it starts a new list, so the whole list is given here.
+save v(vref) v(xadc.top) v(xref.xcore.vset) v(xref.xcore.vbg) v(xref.xcore.xbg.ve) v(part_flag)
+save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
+save @n.xref.xcore.xbuf.xmn5a.nsg13_hv_nmos[ids] @n.xref.xcore.xbuf.xmn5b.nsg13_hv_nmos[ids]
 tran $&tmin $&tstop 0 $&tstep
 * vref and the pin for the datasheet's curves; with part=0 every part
 * overwrites the file, so the curves run one part at a time
@@ -127,6 +132,32 @@ let const.part_seen[$part] = kicks_seen
 let const.part_wanted[$part] = kicks_wanted
 let after = time ge tsw
 let const.part_low[$part] = stp - vecmin(v(vref) + 10*(1 - after))
+
+* Fold cascodes in parts 1 and 2: across the edge against the low-power
+* rest, since the currents pass between the two modes' values there, then
+* through the kicks against the new mode's rest, taken before the first.
+if $part lt 3
+  let fold_a = abs(@n.xref.xcore.xbuf.xmn5a.nsg13_hv_nmos[ids])
+  let fold_b = abs(@n.xref.xcore.xbuf.xmn5b.nsg13_hv_nmos[ids])
+  let new_rest0 = tstart - 300n
+  let new_rest1 = tstart - 10n
+  let fold_rest0 = (tsw - 150n)*rise + new_rest0*(1 - rise)
+  let fold_rest1 = (tsw - 10n)*rise + new_rest1*(1 - rise)
+  let fold_from = tsw
+  let fold_to = tstart
+  .include $ROOT/benches/fold.inc
+  let edge_ok = fold_ok
+  let edge_pct = fold_pct
+  let fold_rest0 = new_rest0
+  let fold_rest1 = new_rest1
+  let fold_from = tstart
+  let fold_to = tstop
+  .include $ROOT/benches/fold.inc
+  if edge_ok & fold_ok
+    let const.part_fold_seen[$part] = 1
+    let const.part_fold[$part] = edge_pct + (fold_pct - edge_pct)*(fold_pct lt edge_pct)
+  end
+end
 let const.part_high[$part] = vecmax(v(vref)*after) - stp
 end
 end
@@ -144,11 +175,19 @@ if (st_fast gt 0) & (st_lp gt 0) & (shifters_runs eq runs_wanted) & (runs_wanted
     let up_high_mv = part_high[1]*1e3
     print switch_fast_ns up_low_mv up_high_mv
   end
+  if part_fold_seen[1]
+    let up_fold_pct = part_fold[1]
+    print up_fold_pct
+  end
   if part_want[2] & (missed[2] eq 0)
     let switch_lp_ns = part_settle[2]*1e9
     let down_low_mv = part_low[2]*1e3
     let down_high_mv = part_high[2]*1e3
     print switch_lp_ns down_low_mv down_high_mv
+  end
+  if part_fold_seen[2]
+    let down_fold_pct = part_fold[2]
+    print down_fold_pct
   end
   if part_want[3] & (missed[3] eq 0)
     let through_settle_ns = part_settle[3]*1e9

@@ -59,6 +59,11 @@ let tcfc_gm_lp_db = 0
 let loop_pm_min_deg = 1000
 let loop_gm_min_db = 1000
 
+* stage 1's sinks against the tail at the operating point of each mode
+let sink_tail_fast = 0
+let sink_tail_lp = 0
+let sink_tail_ratio = 0
+
 * fast mode with 22 pF, then 20 pF
 op
 set st_core = xref
@@ -68,6 +73,13 @@ let st_vbg = v(xref.vbg)
 let st_ve = v(xref.xbg.ve)
 .include $ROOT/benches/state.inc
 let const.state_now = state_ok
+let sink_a = @n.xref.xbuf.xmn3a.nsg13_hv_nmos[ids]
+let sink_b = @n.xref.xbuf.xmn3b.nsg13_hv_nmos[ids]
+let sink_tail_i = @n.xref.xbuf.xmp0.nsg13_hv_pmos[ids]
+.include $ROOT/benches/sink_tail.inc
+if sink_tail_ok
+  let const.sink_tail_fast = sink_tail
+end
 
 * nothing more for a reference that is not running
 if state_now
@@ -147,6 +159,13 @@ let st_vbg = v(xref.vbg)
 let st_ve = v(xref.xbg.ve)
 .include $ROOT/benches/state.inc
 let const.state_now = state_ok
+let sink_a = @n.xref.xbuf.xmn3a.nsg13_hv_nmos[ids]
+let sink_b = @n.xref.xbuf.xmn3b.nsg13_hv_nmos[ids]
+let sink_tail_i = @n.xref.xbuf.xmp0.nsg13_hv_pmos[ids]
+.include $ROOT/benches/sink_tail.inc
+if sink_tail_ok
+  let const.sink_tail_lp = sink_tail
+end
 .include $ROOT/benches/tian.inc
 wrdata loop_follower_lp.txt tdb tph
 if state_now & loop_ok
@@ -196,6 +215,10 @@ if good eq 4
   print pm_fast_deg pm_lp_deg fc_fast_mhz fc_lp_mhz p2_fast_mhz p2_lp_mhz pm20_fast_deg pm20_lp_deg
 else
   echo "no figures: the state or a loop check failed"
+end
+if state_now & (sink_tail_fast gt 0) & (sink_tail_lp gt 0)
+  let const.sink_tail_ratio = sink_tail_fast + (sink_tail_lp - sink_tail_fast)*(sink_tail_lp lt sink_tail_fast)
+  print sink_tail_fast sink_tail_lp sink_tail_ratio
 end
 if loops_seen eq 6
   print follower_gm_fast_db follower_gm_lp_db miller_pm_fast_deg miller_gm_fast_db miller_pm_lp_deg miller_gm_lp_db

@@ -26,9 +26,9 @@ let fast_recover = 0
 let lp_ok = 0
 let lp_peak = 0
 let lp_recover = 0
+let fold_least = 1000
+let fold_seen = 0
 set st_core = xref.xcore
-save v(vref) v(xref.xcore.vbg) v(xref.xcore.xbg.ve)
-save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
 
 * a reference that is not running at its operating point is not stepped
 let op_ok = 0
@@ -44,6 +44,11 @@ if op_ok
 foreach mode 1 0
   alterparam speed = $mode
   reset
+  * A reset drops the device currents from the save list, and a save
+  * after it starts a new list, so the whole list is given here.
+  save v(vref) v(xref.xcore.vbg) v(xref.xcore.xbg.ve)
+  save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
+  save @n.xref.xcore.xbuf.xmn5a.nsg13_hv_nmos[ids] @n.xref.xcore.xbuf.xmn5b.nsg13_hv_nmos[ids]
   tran 0.1n $&tstop 0 0.2n
   * static value over the second half of the time before the drop
   let tq0 = tdrop/2
@@ -61,6 +66,19 @@ foreach mode 1 0
   let outside = abs(dev) gt 1m
   let tlast = vecmax(outside*time)
   let settled = tlast lt tstop - 1u
+
+  * the fold cascodes' least current from the drop on
+  let fold_a = abs(@n.xref.xcore.xbuf.xmn5a.nsg13_hv_nmos[ids])
+  let fold_b = abs(@n.xref.xcore.xbuf.xmn5b.nsg13_hv_nmos[ids])
+  let fold_rest0 = tq0
+  let fold_rest1 = tq1
+  let fold_from = tdrop
+  let fold_to = tstop
+  .include $ROOT/benches/fold.inc
+  if fold_ok
+    let const.fold_seen = fold_seen + 1
+    let const.fold_least = fold_least + (fold_pct - fold_least)*(fold_pct lt fold_least)
+  end
   if state_ok & settled & (peak gt 0)
     if $mode eq 1
       let const.fast_ok = 1
@@ -83,6 +101,10 @@ if fast_ok & lp_ok
   let step_lp_mv = lp_peak*1e3
   let step_lp_recover_ns = lp_recover*1e9
   print step_fast_mv step_fast_recover_ns step_lp_mv step_lp_recover_ns
+end
+if fold_seen eq 2
+  let step_fold_pct = fold_least
+  print step_fold_pct
 end
 .endc
 .end

@@ -4,6 +4,12 @@
 .include $ROOT/benches/pins.spice
 .param trim_sweep=0
 
+* Every figure is a difference of operating points, read to a few uV. The
+* sign-off configuration's reltol of 1e-4 lets Newton stop up to 100 uV from
+* the solution at 1 V, which moved single steps by up to 0.16 mV, so this
+* deck asks for 1e-6.
+.option reltol=1e-6
+
 vvdd vdd 0 {vdd}
 xref vdd 0 dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref blaref
 xadc vref 0 ck_ref ck_refb ck_gnd ck_gndb adc_load

@@ -529,3 +529,59 @@ Output quiescent current
 Scaling noise at the extreme codes
   The scaling stage's own noise is 6.74 uVrms at code 00000 and 7.00 to
   7.10 uVrms at the extreme codes, just over its 7 uVrms share.
+
+Trim window over mismatch samples
+---------------------------------
+
+The window is mostly the mode shift
+  Over 200 mismatch samples at tt the trim window (largest step plus the
+  absolute mode shift) was 2.609 mV on average with 0.071 mV of sigma, and
+  2.917 mV at worst, at sample 16 (runs/2026-12-26_trim_attempts, before,
+  buffer extracted, other cells schematic). The samples point to the mode
+  shift, not to the DAC's elements. The absolute mode shift had 0.067 mV
+  of sigma and reached 0.41 mV, while the largest step had 0.019 mV
+  (2.524 mV on average, at most 2.589 mV), and the shift carried 88% of
+  the window's variance. The shift is read at code 00000, where no DAC
+  current flows. With sample 16's draw in a development deck, vset moved
+  by less than 1 nV between the modes and vref by 0.41 mV, so the shift is
+  the buffer's offset changing with its bias, and sample 16 would be at
+  2.91 mV even with ideal 2.50 mV steps. Among the steps, the -1 to 0
+  step, where every bit toggles, varied most (0.051 mV of sigma about the
+  LSB, and 0.017 mV low on average), then the 7 to 8 step (0.022 mV). The
+  LSB itself varied by 0.35% and moved every step together. It correlates
+  with the untrimmed vref at 0.55, because each unit is a fixed share of
+  I_Z. The step figures come from development decks on 35 of the samples
+  with the same netlists, in fast mode (attempts.txt in the same run).
+
+DAC units sized for the width error
+  For a 1.5u x 120u unit the kit's mismatch figures give 0.20% of its
+  current from the 3 nm width error and about 0.09% from the threshold,
+  and a unit measured 0.18%. The line and element units are now 3u x 240u,
+  at the same W/L and overdrive, the 5:2 NMOS mirror 4u x 240u, and the
+  sign element's sink 20u x 200u on 2u x 1440u rppd at the same 187 kOhm.
+  No count changed, so every sample keeps its draw and the runs compare
+  sample by sample. In the development deck a single unit's spread halved
+  (0.0046 to 0.0023 mV), the -1 to 0 step's went to 0.025 mV and the LSB's
+  to 0.30%. A larger MR (10u x 8u) took the LSB's sigma to 0.27%, but at
+  l = 8u against the Z copies' 4u it also took the LSB 0.9% low, which
+  would shrink the trim range, so MR stays at 5u x 4u. Over the same 200
+  samples (``make trim-200``, runs/2026-12-26_trim_200) the largest step
+  is now 2.512 mV on average with 0.011 mV of sigma and at most 2.545 mV,
+  and the window 2.597 mV on average with 0.069 mV of sigma. Two samples
+  stay above 2.8 mV: sample 16 at 2.920 mV (mode shift +0.411 mV) and
+  sample 115 at 2.804 mV (mode shift -0.284 mV, and every step between
+  2.506 and 2.520 mV because its untrimmed vref is 6.3 mV high). Both are
+  set by the mode shift, which only the buffer can make smaller. With
+  steps near 2.52 mV a window within 2.8 mV needs a shift within about
+  0.28 mV at every sample, against a sigma of 0.107 mV now.
+
+Operating points too loose for the steps
+  The trim bench takes every step as a difference of operating points
+  2.5 mV apart. At the reltol of 1e-4 in the sign-off configuration,
+  Newton may stop up to 100 uV from the solution at 1 V. Against the same
+  development decks at reltol 1e-7, single steps were off by up to
+  0.032 mV with the old sizes and by up to 0.164 mV with the new ones,
+  which put one sample's largest step at 2.638 mV instead of 2.514 mV. The
+  trim bench now sets reltol=1e-6 for itself, which gave that sample's
+  steps to every printed digit of the 1e-7 run. Its 200 runs took 60.0 CPU
+  minutes, against 64.4 before.

@@ -168,8 +168,8 @@ N 1620 990 1620 1020 {lab=vnr}
 C {devices/lab_pin.sym} 1620 1020 0 1 {name=l31 lab=vnr}
 C {devices/lab_pin.sym} 1620 960 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1220 0 0 {name=MND[4:0]
-l=120u
-w=2u
+l=240u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -181,8 +181,8 @@ N 1620 1250 1620 1280 {lab=vss}
 C {devices/lab_pin.sym} 1620 1280 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1620 1220 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2010 1220 0 0 {name=MNO[1:0]
-l=120u
-w=2u
+l=240u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -195,7 +195,8 @@ C {devices/lab_pin.sym} 2030 1280 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 2030 1220 0 1 {name=l40 lab=vss}
 T {1.0 uA into the PMOS line
 long units at 0.7 V overdrive keep their
-flicker out of the trim current} 2160 1190 0 0 0.2 0.2 {}
+flicker out of the trim current
+4u x 240u halves the 5:2 error, which scales every step} 2160 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 1360 0 0 {name=CW3
 model=cparasitic
 C=10f
@@ -289,8 +290,8 @@ C {devices/lab_pin.sym} 2700 650 0 0 {name=l67 lab=idle}
 C {devices/lab_pin.sym} 2700 710 0 0 {name=l68 lab=vss}
 T {estimated wire load} 2850 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 990 0 0 {name=MPD[9:0]
-l=120u
-w=1.5u
+l=240u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -302,8 +303,9 @@ N 2720 960 2720 930 {lab=vdd}
 C {devices/lab_pin.sym} 2720 930 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 2720 990 0 1 {name=l72 lab=vdd}
 T {unit = 1 LSB = I_Z / 100 = 2.5 mV on R_out
-1.5u x 120u per unit for flicker and for
-matching, about 0.25 % sigma per unit} 2850 960 0 0 0.2 0.2 {}
+3u x 240u per unit keeps the overdrive of 1.5u x 120u
+and halves the kit's 3 nm width error, which set most
+of that unit's 0.18 % sigma (0.09 % now)} 2850 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 1130 0 0 {name=CW4
 model=cparasitic
 C=20f
@@ -312,8 +314,8 @@ C {devices/lab_pin.sym} 2700 1100 0 0 {name=l73 lab=vpd}
 C {devices/lab_pin.sym} 2700 1160 0 0 {name=l74 lab=vss}
 T {estimated wire load} 2850 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 220 0 0 {name=MP1
-l=120u
-w=1.5u
+l=240u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -326,8 +328,8 @@ C {devices/lab_pin.sym} 3620 160 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 3620 220 0 1 {name=l78 lab=vdd}
 T {weights 1, 2, 4 and 8, and the sign element of 16} 3750 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 380 0 0 {name=MP2[1:0]
-l=120u
-w=1.5u
+l=240u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -339,8 +341,8 @@ N 3620 350 3620 320 {lab=vdd}
 C {devices/lab_pin.sym} 3620 320 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 3620 380 0 1 {name=l82 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 540 0 0 {name=MP4[3:0]
-l=120u
-w=1.5u
+l=240u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -352,8 +354,8 @@ N 3620 510 3620 480 {lab=vdd}
 C {devices/lab_pin.sym} 3620 480 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 3620 540 0 1 {name=l86 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 700 0 0 {name=MP8[7:0]
-l=120u
-w=1.5u
+l=240u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -365,8 +367,8 @@ N 3620 670 3620 640 {lab=vdd}
 C {devices/lab_pin.sym} 3620 640 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 3620 700 0 1 {name=l90 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 860 0 0 {name=MP16[15:0]
-l=120u
-w=1.5u
+l=240u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -421,8 +423,8 @@ C {devices/lab_pin.sym} 3620 1180 0 1 {name=l106 lab=vdd}
 T {MHOLD ties the drain of an element that is switched off to vdd,
 so no drain floats between two off devices at code 00000} 3750 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1440 0 0 {name=MSD
-l=100u
-w=10u
+l=200u
+w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -434,8 +436,8 @@ N 3620 1470 3620 1500 {lab=ssd}
 C {devices/lab_pin.sym} 3620 1500 0 1 {name=l109 lab=ssd}
 C {devices/lab_pin.sym} 3620 1440 0 1 {name=l110 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4520 1440 0 0 {name=MSS
-l=100u
-w=10u
+l=200u
+w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -447,10 +449,12 @@ N 4540 1470 4540 1500 {lab=sss}
 C {devices/lab_pin.sym} 4540 1500 0 1 {name=l113 lab=sss}
 C {devices/lab_pin.sym} 4540 1440 0 1 {name=l114 lab=vss}
 T {1:1 sink of MP16, sized for the -1 to 0 step where all bits toggle
-1000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two} 4670 1410 0 0 0.2 0.2 {}
+4000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two
+four times the area of 10u x 100u halves the sink's ratio error,
+which set most of the step's 0.05 mV spread} 4670 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 1580 0 0 {name=RSD
-w=1u
-l=720u
+w=2u
+l=1440u
 model=rppd
 body=vss
 spiceprefix=X
@@ -459,8 +463,8 @@ m=1}
 C {devices/lab_pin.sym} 3600 1550 0 0 {name=l115 lab=ssd}
 C {devices/lab_pin.sym} 3600 1610 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/rppd.sym} 3600 1700 0 0 {name=RSS
-w=1u
-l=720u
+w=2u
+l=1440u
 model=rppd
 body=vss
 spiceprefix=X
@@ -468,6 +472,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 3600 1670 0 0 {name=l117 lab=sss}
 C {devices/lab_pin.sym} 3600 1730 0 0 {name=l118 lab=vss}
+T {2u x 1440u, the same 187 kOhm at four times the area} 3750 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1840 0 0 {name=MSOFF
 l=0.5u
 w=1u

@@ -55,11 +55,12 @@ trim.pmos("MR", "dr", "vpz", "sr", "vdd", "5u", "4u",
 
 enable.nmos("MEN", "dr", "t[4:0]", "vnr", "vss", "1u", "0.5u", count=5)
 
-mirror.nmos("MND", "vnr", "vnr", "vss", "vss", "2u", "120u", count=5)
-mirror.nmos("MNO", "vpd", "vnr", "vss", "vss", "2u", "120u", count=2, beside=True,
+mirror.nmos("MND", "vnr", "vnr", "vss", "vss", "4u", "240u", count=5)
+mirror.nmos("MNO", "vpd", "vnr", "vss", "vss", "4u", "240u", count=2, beside=True,
             note="1.0 uA into the PMOS line\n"
                  "long units at 0.7 V overdrive keep their\n"
-                 "flicker out of the trim current")
+                 "flicker out of the trim current\n"
+                 "4u x 240u halves the 5:2 error, which scales every step")
 mirror.cpara("CW3", "vnr", "10f", note="estimated wire load")
 
 idle.pmos("MIDP", "idle", "vss", "vdd", "vdd", "0.5u", "100u")
@@ -74,18 +75,19 @@ idle.text("idle is high only for code 00000 and then holds vnr at vss and vpd at
           "would leave floating nodes between off devices, which stall the operating point.\n"
           "MIDP draws at most 0.25 uA, and only while a bit is set.")
 
-line.pmos("MPD", "vpd", "vpd", "vdd", "vdd", "1.5u", "120u", count=10,
+line.pmos("MPD", "vpd", "vpd", "vdd", "vdd", "3u", "240u", count=10,
           note="unit = 1 LSB = I_Z / 100 = 2.5 mV on R_out\n"
-               "1.5u x 120u per unit for flicker and for\n"
-               "matching, about 0.25 % sigma per unit")
+               "3u x 240u per unit keeps the overdrive of 1.5u x 120u\n"
+               "and halves the kit's 3 nm width error, which set most\n"
+               "of that unit's 0.18 % sigma (0.09 % now)")
 line.cpara("CW4", "vpd", "20f", note="estimated wire load")
 
-elements.pmos("MP1", "dp[0]", "vpd", "vdd", "vdd", "1.5u", "120u",
+elements.pmos("MP1", "dp[0]", "vpd", "vdd", "vdd", "3u", "240u",
               note="weights 1, 2, 4 and 8, and the sign element of 16")
-elements.pmos("MP2", "dp[1]", "vpd", "vdd", "vdd", "1.5u", "120u", count=2)
-elements.pmos("MP4", "dp[2]", "vpd", "vdd", "vdd", "1.5u", "120u", count=4)
-elements.pmos("MP8", "dp[3]", "vpd", "vdd", "vdd", "1.5u", "120u", count=8)
-elements.pmos("MP16", "dp[4]", "vpd", "vdd", "vdd", "1.5u", "120u", count=16)
+elements.pmos("MP2", "dp[1]", "vpd", "vdd", "vdd", "3u", "240u", count=2)
+elements.pmos("MP4", "dp[2]", "vpd", "vdd", "vdd", "3u", "240u", count=4)
+elements.pmos("MP8", "dp[3]", "vpd", "vdd", "vdd", "3u", "240u", count=8)
+elements.pmos("MP16", "dp[4]", "vpd", "vdd", "vdd", "3u", "240u", count=16)
 elements.nmos("MSW", "dp[3:0]", "t[3:0]", "vset", "vss", "1u", "0.5u", count=4)
 elements.nmos("MSW4", "dp[4]", "t[4]", "vns", "vss", "1u", "0.5u", beside=True,
               note="switches open an element, so code 00000 draws no DAC current\n"
@@ -94,12 +96,15 @@ elements.pmos("MHOLD", "dp[4:0]", "t[4:0]", "vdd", "vdd", "1u", "1u", count=5,
               note="MHOLD ties the drain of an element that is switched off to vdd,\n"
                    "so no drain floats between two off devices at code 00000")
 
-sign.nmos("MSD", "vns", "vns", "ssd", "vss", "10u", "100u")
-sign.nmos("MSS", "vset", "vns", "sss", "vss", "10u", "100u", beside=True,
+sign.nmos("MSD", "vns", "vns", "ssd", "vss", "20u", "200u")
+sign.nmos("MSS", "vset", "vns", "sss", "vss", "20u", "200u", beside=True,
           note="1:1 sink of MP16, sized for the -1 to 0 step where all bits toggle\n"
-               "1000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two")
-sign.rppd("RSD", "ssd", "vss", "1u", "720u")
-sign.rppd("RSS", "sss", "vss", "1u", "720u")
+               "4000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two\n"
+               "four times the area of 10u x 100u halves the sink's ratio error,\n"
+               "which set most of the step's 0.05 mV spread")
+sign.rppd("RSD", "ssd", "vss", "2u", "1440u")
+sign.rppd("RSS", "sss", "vss", "2u", "1440u",
+          note="2u x 1440u, the same 187 kOhm at four times the area")
 sign.nmos("MSOFF", "vns", "tb[4]", "vss", "vss", "1u", "0.5u",
           note="MSOFF holds the sink off for positive codes")
 sign.cpara("CW5", "vns", "10f", note="estimated wire load")
