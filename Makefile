@@ -52,9 +52,11 @@ layout: $(GDS)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $(GDS)
 
-# the picture of the drawn buffer in doc/, committed
-plots: $(GDS)
+# the picture of the drawn buffer and its extracted wiring capacitance per
+# net, both in doc/ and committed
+plots: $(GDS) $(MERGED)
 	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) doc/buffer_layout.png
+	$(PYTHON) scripts/wiring.py build/extracted/buffer.spice doc/wiring.txt
 
 # decap.sch is drawn by hand, the other schematics are typed out by xschem/gen
 schematics:
@@ -178,7 +180,7 @@ FOLD_SAMPLES ?= 10
 fold-mismatch: netlist
 	@record=runs/$$(date +%F)_fold_mismatch; mkdir -p $$record; rm -rf build/fold_mismatch; \
 	one="signoff sim signoff/blaref.toml mode_switch --at part=1,2 --corner tt --samples $(FOLD_SAMPLES) -j $(JOBS) --out build/fold_mismatch/switch"; \
-	two="signoff sim signoff/blaref.toml supply_step --corner tt --samples $(FOLD_SAMPLES) -j $(JOBS) --out build/fold_mismatch/step"; \
+	two="signoff sim signoff/records/blaref.toml supply_step --corner tt --samples $(FOLD_SAMPLES) -j $(JOBS) --out build/fold_mismatch/step"; \
 	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
 	{ $$one; $$two; } 2>&1 | tee $$record/output.txt; \
 	mkdir -p build/fold_mismatch/spec; \

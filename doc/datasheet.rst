@@ -73,7 +73,10 @@ Operating conditions
    * - temperature
      - -40 to 85 C
    * - load on vref
-     - the ADC's 2 pF sampling capacitor, beside the 20 pF decap inside the IP
+     - the ADC's 2 pF sampling capacitor, beside the 20 pF decap inside the IP;
+       fast settling stays within 60 ns with up to 20 pF more (45 ns at
+       worst, ``make load-range``, runs/2026-12-26_load_range, extracted
+       buffer)
    * - conversion clock
      - 10 MHz in fast mode, 1 MHz in low-power mode
 
@@ -96,7 +99,7 @@ Electrical characteristics
 Stretch rows gate nothing. Two of them are met: supply rejection at 10 kHz
 in fast mode (psrr) and the temperature coefficient under mismatch
 (tc_mismatch). The third, supply rejection at 10 MHz in fast mode
-(psrr_fast_10m), is unmet at 1.1 to 3.9 dB over the corners against the
+(psrr_fast_10m), is unmet at -0.6 to 1.7 dB over the corners against the
 20 dB it asks for, and stays on the pending list. Above the buffer's
 crossover Cm1 holds the output PMOS's gate to vref, so supply ripple appears
 between its gate and source and passes to vref nearly undiminished (design
@@ -157,7 +160,7 @@ schematic.
 .. figure:: trim.png
 
    vref at each of the 32 trim codes in both modes, with no mismatch. The
-   steps are 2.48 to 2.50 mV, and the two modes differ by 0.002 mV (trim
+   steps are 2.49 to 2.50 mV, and the two modes differ by 0.003 mV (trim
    with trim_sweep=1, runs/2026-12-26_curves; extracted buffer, other cells
    schematic).
 
@@ -165,10 +168,11 @@ schematic.
 
    Start-up with a 1 us and a 100 us supply ramp, fast mode (startup,
    runs/2026-12-26_curves; extracted buffer, other cells schematic). Until
-   the reference is up, vref rises with vdd. It peaks at 2.87 V 1.9 us into
-   the run with the 1 us ramp and at 1.42 V at 46 us with the 100 us ramp,
-   then is within 1 mV of its final value 3.1 us after the 1 us ramp ends.
-   No row bounds vref during start-up.
+   the reference is up, vref rises with vdd. It peaks at 3.30 V, the
+   supply, 2.3 us into the run with the 1 us ramp and at 1.58 V at 48 us
+   with the 100 us ramp, then is within 1 mV of its final value 3.1 us
+   after the 1 us ramp ends. No row bounds vref during start-up, and an
+   ADC input that cannot take vdd must be held off until then.
 
 .. figure:: mode_switch.png
 
@@ -177,8 +181,9 @@ schematic.
    fall; parts 3 and 4 run them through the edge (mode_switch and
    mode_switch_through, runs/2026-12-26_curves; extracted buffer, other
    cells schematic). In parts 1 and 2 the edge alone lifts vref by up to
-   101 mV on the rise and drops it by up to 51 mV on the fall, and vref is
-   back within 0.1 mV of its value before the edge when the kicks start.
+   139 mV on the rise and drops it by up to 44 mV on the fall. When the
+   kicks start, vref is 0.76 mV above its value before the rise and within
+   0.01 mV of it after the fall.
 
 Layout
 ------
@@ -189,9 +194,9 @@ Layout
 
 Only the buffer is drawn so far. The bandgap, scaling stage, bias generator,
 level shifters and decap have no layout yet, so the IP's final size is not
-known. The buffer core is 245.3 um by 349.1 um (85,648 um2), and extraction
-finds 2,144 fF of wiring capacitance in it (runs/2026-12-25_layout). It
-passes the kit's DRC and LVS.
+known. The buffer core is 247.9 um by 353.6 um (87,672 um2), and extraction
+finds 2,228 fF of wiring capacitance in it (runs/2026-12-26_layout_snubber).
+It passes the kit's DRC and LVS.
 
 Real-number model
 -----------------
@@ -210,8 +215,9 @@ unknown level (x or z) on speed or trim. doc/design.rst ("Real-number
 model") describes it in full.
 
 The rows model_agree and model_settle above compare the model with the
-transistors on top_fast's kicks at each corner. Its records at tt, made by
-the model: over 10,000 fast-mode kicks whose charge follows a fixed-seed
+transistors on top_fast's kicks at each corner. Its records at tt were made
+by the model fitted to the buffer before its snubber and fold repair, and
+have not been run again since: over 10,000 fast-mode kicks whose charge follows a fixed-seed
 sequence of 12-bit codes (the plate left at vref (1 - code/4096), a lighter
 load than the full kicks of the rows), the worst error 60 ns after a kick
 is -64 uV, 0.26 LSB of a 12-bit conversion, and every kick settles to 1 mV

@@ -77,24 +77,34 @@ Buffer and bias generator
 The buffer follows "Design procedure for optimizing CMOS low noise
 operational amplifiers" (section 3.2), sized noise first. Stage 1 is a
 folded cascode with a 400u/1u PMOS pair, whose area sets the flicker, on a
-large PMOS mirror. Stage 2 carries the TCFC feedback: the common-gate
-device MP12 (gmt 0.68 mS) passes the current of Cm2 (0.70 pF) from the
-output into v2. The push-pull output stage is 48 PMOS units driven from v1
-(the feed-forward) and an NMOS driven from v2, with Cm1 (2.0 pF, about four
-times the gate load on v1) from the output to v1. A replica of one output
-unit and a 1:6 mirror set the output current to eight times the TCFC
-branch (435 uA at tt in fast mode).
+large PMOS mirror. Its tail is 30 uA in fast mode against 42 uA in each
+sink, so a pair steered fully still leaves both fold cascodes conducting,
+and the tail MP0 sits under a cascode MP0C. Stage 2 carries the TCFC
+feedback: the common-gate device MP12 passes the current of Cm2 (0.98 pF)
+from the output into v2. The push-pull output stage is 48 PMOS units driven
+from v1 (the feed-forward) and an NMOS driven from v2, with Cm1 (2.0 pF,
+about four times the gate load on v1) from the output to v1. A replica of
+one output unit and a 1:6 mirror set the output current to eight times the
+TCFC branch (450 uA at tt in fast mode).
 
-The bias generator has one master. An always-on slice on vpp and eight
-fast-only slices on a local line vpl (so their switching does not step vpp)
-feed a full copy of the stage-1 sink, which sets vbn_sink: 41 uA in fast
-mode, 4.56 uA in low power. Every PMOS bias line (vbp_tail, vbp_tcfc,
-vbp_cg, vbp_casc) is fed by a slave on vbn_sink, one MN3 finger cascoded
-like the sinks, so every current of stage 1 follows one gate voltage when
-the speed pin changes, and the tail never exceeds the sinks. Each bias net
-ends in a replica diode of the device it biases; vbp_cg has its own copy of
-MP11, so that its 2 pF (CCG) can sit on vss, the rail that MP12's source x
-follows through Cm2, while vbp_tcfc stays a diode to vdd. A 33 fF
+The loop from vref through Cm1, v1, the replica and mirror to v2 and back
+through the output NMOS looks inductive from vref and rings with the 22 pF.
+A snubber damps it: 4 pF (CSN) from v2 into an NMOS diode (MNSN) fed from
+vbp_tcfc, so its resistance, about 8 kOhm in fast mode, follows the mode
+with the rest of the bias.
+
+The bias generator has one master, half a sink. An always-on slice on vpp
+and eight fast-only slices on a local line vpl (so their switching does
+not step vpp) set vbn_sink with 20.5 uA in fast mode and 2.3 uA in low
+power. Every PMOS bias line (vbp_tail, vbp_tcfc, vbp_cg, vbp_casc) is fed
+by a slave on vbn_sink, one MN3 finger cascoded like the sinks, so every
+current of stage 1 follows one gate voltage when the speed pin changes.
+Each bias net ends in a replica diode of the device it biases. The tail's
+replica MP0R has its own cascode, with its gate on the cascode's drain, so
+it works at MP0's source-drain voltage. vbp_cg has its own copy of MP11, so
+that its 2 pF (CCG) can sit on vss, the rail that MP12's source x follows
+through Cm2, while vbp_tcfc stays a diode to vdd. vbn_casc comes from its
+own stack at a fixed 5 uA and does not move with the mode. A 33 fF
 cap_cmim (CQ) from inp to fastb takes back the charge that the input pair
 pushes into vset when its tail steps 9:1.
 
@@ -106,11 +116,13 @@ script places the kit's PCells one at a time and writes
 build/gds/buffer.gds, which is not committed. Each line of transistors is a
 row with a contacted poly bar under every device, a tap strip below it (an
 ntap above it too for PMOS, whose 25 um mirror fingers would otherwise sit
-more than 20 um from a well tie), a gate channel below and a source/drain
-channel above. A channel is a set of Metal3 tracks, one a net. Metal2 drops
-join every source/drain stripe and every gate bar to its track, and each
-net has one Metal4 spine at the right edge that joins its tracks across the
-rows. No two drops share an x in a channel, so no net can short another.
+more than 20 um from a well tie, and a ptap above NMOS fingers that reach
+more than 18 um from the strip below), a gate channel below and a
+source/drain channel above. A channel is a set of Metal3 tracks, one a
+net. Metal2 drops join every source/drain stripe and every gate bar to its
+track, and each net has one Metal4 spine at the right edge that joins its
+tracks across the rows. No two drops share an x in a channel, so no net can
+short another.
 
 .. list-table::
    :header-rows: 1
@@ -124,20 +136,26 @@ rows. No two drops share an x in a channel, so no net can short another.
    * - pair MP1A/B, two rows, own NWell on tail
      - four units of ten 10u/1u fingers a side, ABBA over BAAB, dummies on
        tail at the row ends; every unit's gate bar drops at its centre to
-       the inn or inp track of the gate channel below
+       the inn or inp track of the gate channel below, and the second row
+       has inn's track below inp's
    * - mirror MP7A/B, two rows
      - four units of two 25u/14u fingers a side, ABBA over BAAB, dummies
-   * - MP0, MP8A/B, MP9, MP11, MP12
-     - the cascodes MP8 interdigitated ABAB BABA
+   * - MP0, MP0C, MP8A/B, MP9, MP11, MP12, MPSN
+     - MP0C beside MP0, joined on tc; the cascodes MP8 interdigitated ABAB
+       BABA; MPSN at the right end, nearest the v2d spine
    * - MN5A/B, MN10, MN13
      - the cascodes MN5 interdigitated ABABAB BABABA
-   * - MNO, then the 48 output units in two rows
+   * - MNSN, MNO, then the 48 output units in two rows
      - beside the out, vdd and vss spines, whose tracks and spines are 2 um
        wide for the kicks
-   * - Cm1, Cm2, CCG, CQ
-     - in the space left of the rows above the mirror, on tracks of the
-       channel above it; top plate on the schematic's first net through
-       TopMetal1 and TopVia1, no wire across them
+   * - CQ
+     - left of the first pair row, on its inp track; the bottom plate drops
+       past the pair's gate channel to a fastb track in the channel below
+   * - CCG, Cm2, Cm1
+     - left of the second stage, on tracks of the channel above the mirror
+   * - CSN
+     - left of MNO and the output PMOS, on the v2 and v2d tracks of MNO's
+       gate channel
 
 The rows are right-aligned on the spines. The second stage (MP9, MP11,
 MP12, MN10, MN13) sits at the right end of two adjacent rows between the
@@ -146,17 +164,29 @@ track lies between a and v2. The first cut ran every row from the left
 edge, and the extra load on a, v2 and v1 cut the Miller loop's margin to
 33 deg (design notes, "The first drawn buffer").
 
-The script fills the space left of the upper rows with capacitors in the
-order of its list. A capacitor that does not fit there goes in a line above
-the top row, and each such line has a channel of its own whose tracks run
-to the spines. All four capacitors fit beside the rows, so the core has no
-line above the top row.
+Every capacitor has its top plate on the schematic's first net, joined
+through TopMetal1 and TopVia1, and no wire runs across a plate. A line of
+capacitors ends 3 um left of the rows beside it, so the last one in the
+list has the shortest tracks. The script stops if a line does not fit
+beside its rows or if a plate is under 4 um, where the top plate's Metal5
+island would run into the bottom plate's tab. The capacitors' sizes, the
+number of CSN plates and the snubber transistors' sizes are each set on one
+line of the script.
+
+The inputs are drawn alike. In each pair channel the inp and inn tracks
+start at the same x, and the second row swaps their order, so over the two
+rows inp and inn have tracks of the same length, the same neighbours and as
+many drops crossing the other's track. CQ sits beside the pair and takes
+its fastb track from the channel below the pair, so fastb runs beside no
+input track. In the first drawn buffer CQ sat among the other capacitors,
+and its long track gave inp 126 fF of wiring against 89 fF on inn.
 
 signoff checks the layout in signoff/buffer.toml: the kit's DRC, LVS with
 Magic and netgen, and capacitance extraction, after which the extracted
 netlist replaces the schematic in every whole-reference bench. Magic writes
-every finger as a transistor of its own (298 of them, against 18 devices
-in the schematic), which made the whole sign-off 1.7 times slower.
+every finger as a transistor of its own (305 of them, against 21
+transistors in the schematic), which made the whole sign-off 1.7 times
+slower.
 scripts/merge_fingers.py joins the fingers that share model, terminals,
 length and width into one device with ng fingers and the summed junction
 areas, drops the dummies and keeps every capacitor; signoff/blaref.toml
@@ -178,13 +208,14 @@ each.
    :header-rows: 1
    :widths: 45 55
 
-   * - figure (runs/2026-12-25_layout)
+   * - figure (runs/2026-12-26_layout_snubber, extracted layout)
      - value
    * - size
-     - 245.3 um x 349.1 um, 85,648 um2 (buffer.txt)
+     - 247.9 um x 353.6 um, 87,672 um2 (buffer.txt)
    * - extracted wiring capacitance
-     - 2,144 fF in all; v1 130 fF, v2 42 fF, a 22 fF, x 23 fF, fa 142 fF,
-       fb 144 fF, out 230 fF, inp 126 fF, inn 89 fF (wiring.txt)
+     - 2,228 fF in all; v1 133 fF, v2 69 fF, v2d 67 fF, a 23 fF, x 23 fF,
+       fa 143 fF, fb 140 fF, tail 228 fF, tc 26 fF, out 230 fF, inp 96.8 fF,
+       inn 93.7 fF (doc/wiring.txt, written by ``make plots``)
    * - LU.b, worst distance to a substrate tie
      - 11.4 um, at most 20 (rules.txt)
    * - space beside wide metal
@@ -192,7 +223,7 @@ each.
        no wide Metal2, and no line wider than 10 um within 2 um of another
        (rules.txt)
    * - buffer_pm, extracted, worse mode
-     - 66.1 deg at ss_cold to 68.6 deg, at least 45 (buffer.txt)
+     - 60.4 deg at ss_cold to 63.3 deg at ff_hot, at least 45 (buffer.txt)
 
 The schematic carries no estimated wire loads any more: the extraction has
 the real ones.
@@ -288,8 +319,8 @@ block simulations through the sign-off's header and netlist, fits, runs the
 model under Icarus on top_fast's kicks (20 kicks at 10 MHz from 0.5 us, the
 plate from 0 V, read from benches/top_fast.spice itself) and then runs
 top_fast on the transistors. model/settle.py measures both as top_fast does:
-against the static vref before the first kick, the worst of the first kick
-and the last eight. Its reading of the transistors must agree with
+against the static vref before the first kick, the worst of every kick.
+Its reading of the transistors must agree with
 top_fast's own within one maximum step. It prints settle_ns (the model's
 own settling, held by the row model_settle), tran_settle_ns and
 settle_err_pct (row model_agree), the first four lobes of the last kick on
@@ -366,16 +397,21 @@ starts from zero supply and takes none.
      - what it does
    * - top_fast, top_lp
      - the whole reference from its DC point with 20 kicks at 10 MHz (12 at
-       1 MHz); settling is the worst, over the first kick and the last 8
-       (4), of the time from the switch edge until vref stays within 1 mV of
-       its static value before any kick; supply current over the last
-       periods; the switch turn-off step and vset's excursion
+       1 MHz); settling is the worst, over every kick, of the time from the
+       switch edge until vref stays within 1 mV of its static value before
+       any kick; supply current over the last 8 (4) periods; the switch turn-off step and vset's excursion
    * - stab
      - loop gain of the follower by double injection between out and inn,
        with 22 pF and with the decap alone, both modes; then the Miller loop
        (at Cm1's plate c1) and the TCFC loop (at Cm2's plate c2), each
        broken with the others closed; phase margin at every unity crossing
-       and gain margin at every -180 deg crossing, the worst of each
+       and gain margin at every -180 deg crossing, the worst of each; the
+       weaker of stage 1's sinks over the tail at each mode's operating
+       point (benches/sink_tail.inc)
+   * - kick_small
+     - one kick of a tenth of the charge in each mode (the plate reset to
+       0.9 V instead of ground); its dip, the overshoot that follows and
+       their ratio, the worse mode's ratio held by kick_overshoot
    * - bufstab
      - the drawn buffer alone (signoff/buffer.toml) as a follower with the
        decap and the held 2 pF, bias from the biasgen and bandgap cells,
@@ -389,7 +425,11 @@ starts from zero supply and takes none.
        after it falls (part 2), each judged against the static vref of the
        new mode; kicks running through the rise (part 3) and the fall
        (part 4), with the dip and the settling of the kicks after the gap.
-       The sign-off runs parts 1 and 2; ``make records`` runs parts 3 and 4
+       Parts 1 and 2 also print the least current in MN5A and MN5B, across
+       the edge against the low-power rest and through the kicks against
+       the new mode's (benches/fold.inc). The sign-off runs parts 1 and 2;
+       ``make records`` runs parts 3 and 4 and ``make fold-mismatch`` parts
+       1 and 2 with mismatch
    * - bgstab
      - loop gain of the bandgap at its probe, whole reference attached,
        both modes, trim codes 00000, 01111 and 10000
@@ -409,8 +449,9 @@ starts from zero supply and takes none.
        1 MHz and 10 MHz in both modes
    * - supply_step
      - vdd drops by 300 mV for 20 ns in each mode; vref's largest excursion
-       and the time after vdd is back until vref stays within 1 mV (no
-       row; ``make records``)
+       and the time after vdd is back until vref stays within 1 mV, and the
+       least current in MN5A and MN5B from the drop on (no row; ``make
+       records`` and ``make fold-mismatch``)
    * - startup
      - vdd ramps from zero over 1 us or 100 us with a 50 ns maximum step;
        the time after the ramp until vref stays within 1 mV of its final

@@ -239,6 +239,80 @@ Supply ripple at the conversion clock
   vref by 254 to 272 mV in fast mode, back within 1 mV after 128 to
   161 ns, and by 165 to 220 mV in low power, back after 260 to 586 ns.
 
+Kick ring in small signal
+  The drawn buffer answered a kick of a tenth of the charge (plate reset to
+  0.9 V) with an overshoot of 64% of its dip at tt, and 70% with 20 pF
+  more on vref (runs/2026-12-26_load_range_tt_before, extracted). The ring
+  is not the follower loop. It is the local loop from vref through Cm1 to
+  v1, MP9, the MN10/MN13 mirror and v2 back to vref through MNO. v2 is the
+  high-impedance TCFC node, so it integrates MN13's current, and seen from
+  vref the loop is an inductance of about 155 nH. With the 22 pF on vref
+  that resonates near 85 to 125 MHz in fast mode and near 30 MHz in low
+  power, and only Cm2's path and the output PMOS damp it. A fixed 10 kOhm
+  and 5 pF from v2 to ground damped it (0.14 to 0.22) but slowed the full
+  kick to 37 to 42 ns in fast mode and 400 to 470 ns in low power, because
+  one resistor cannot suit both modes. The damping resistor is now the
+  1/gm of an NMOS diode MNSN fed from vbp_tcfc (MPSN, 8 uA fast, 0.9 uA
+  low power), behind 4 pF (CSN), so it follows the mode, and Cm2 went from
+  0.70 to 0.98 pF. At tt on the schematic (kick_small, top_fast, top_lp)
+  the diode current and capacitor gave:
+
+  ==========  =====  ================  ================
+  bias, C     ratio  fast settle (ns)  low power (ns)
+  ==========  =====  ================  ================
+  4 uA, 2 pF  0.29   28.4              149
+  4 uA, 4 pF  0.28   28.8              151
+  8 uA, 1 pF  0.23   48.6              136
+  8 uA, 2 pF  0.18   31.4              159
+  8 uA, 4 pF  0.16   34.4              174
+  16 uA, 1 pF 0.32   51.4              261
+  16 uA, 2 pF 0.27   63.8              327
+  ==========  =====  ================  ================
+
+  8 uA and 4 pF is kept. The full kick's own overshoot fell from 34 mV to
+  about 14 mV, which the follower then removes at its own bandwidth, so
+  fast settling went from 18 to 34 ns at tt.
+
+Folding current on a steered pair
+  The sinks carried 41 uA against a 40 uA tail, so a fully steered pair
+  cut one fold cascode off. The tail is now 30 uA (MP0R 9.07u against
+  MP0's 40u at the same slave current), the sinks 42 uA, a ratio of 1.36
+  at every corner (stab, extracted). MP0 sits under a cascode MP0C on
+  vbp_casc, and its replica MP0R under MP0CR, with MP0R's gate on MP0CR's
+  drain, so the replica works at MP0's source-drain voltage (0.33 V at tt,
+  0.09 V above its saturation voltage). The total current of stage 1 is
+  twice the sink current whatever the tail, so the smaller tail saves
+  nothing on the supply. Noise stays at 13.3 uVrms at tt.
+
+Fold cascodes cut at the rising edge
+  The ratio alone does not keep the fold cascodes on through a mode change.
+  When speed rises, both fold nodes jump by about 0.15 V within 10 ns of
+  the edge and MN5A and MN5B carry under 0.1 uA for about 20 ns, before
+  the sinks have moved. The jump follows the slope of vbn_sink, and a full
+  sink as master doubles that slope, so the least fold current was 0.6%
+  of its rest before the repair and 0.9% with the new tail and a full
+  master. A master of half a sink gives 20.4% at tt, a third 37%, but the
+  slower line then leaves vref 2.4 mV high 1 us after the edge at ss_hot
+  and switch_fast went to 68.7 ns (third: 75 ns at tt). A filter on
+  vbn_casc, a smaller CQ and a feed-forward capacitor from fast to vbn_sink
+  were tried (runs/2026-12-26_fold_attempts). vbn_casc now comes from its
+  own stack at a fixed 5 uA, so the cascode gates no longer step with the
+  master's current. With the half master that gives switch_fast 38.2 ns at
+  tt and 56.5 ns at ss_hot and a least fold current of 18.9% at the rise
+  and 36.3% at the fall on the schematic. The extracted buffer does better:
+  at least 30.1% at the rise and 43.1% at the fall over 10 mismatch
+  samples at tt (``make fold-mismatch``, runs/2026-12-26_fold_mismatch),
+  and 24.1 to 36.8% and 26.3 to 54.8% over the five corners with no
+  mismatch (sign-off run). The supply step still cuts a fold cascode to
+  2.6 to 3.5% of its rest, because the 300 mV drop moves vref by about
+  250 mV; capacitors from the PMOS bias lines to vdd made that worse.
+
+Bias master at half a sink
+  The master copied a whole sink, so its 41 uA flowed only to set a gate.
+  It is now half a sink (20.5 uA fast). The supply current in fast mode is
+  0.797 mA at tt against 0.804 mA, because the snubber takes 8 uA and the
+  cascode line 5 uA of the 20.5 uA saved.
+
 Layout
 ------
 
@@ -456,6 +530,20 @@ Every operating point stepped gmin
   row. The zero-state and stuck-shifter cases are still refused by every
   bench. A change to a cell calls for ``make nodeset`` again.
 
+A reset drops the device currents from the save list
+  After alterparam and reset, a transient saves no device current that
+  was on the save list, and ngspice then evaluates @n...[ids] as the single
+  operating-point value, so the least fold current read 100% throughout.
+  A save after the reset starts a new list, so mode_switch and supply_step
+  give the whole list after each reset, and fold.inc refuses a current
+  that is not a trace of the run.
+
+Every kick judged
+  The settling benches judged the first kick and the last eight of twenty,
+  so a tail that peaked in kicks 2 to 12 went unseen. kick_loop.inc and the
+  model's settle.py now judge every kick; the tests plant a slow follower
+  around the fifth kick.
+
 Real-number model
 -----------------
 
@@ -495,6 +583,15 @@ A fault that moved no row
   the model). The planted fault is Cm2 at a tenth of its value, after
   which every kick rings through its vref phase on the model and on the
   transistors (runs/2026-12-26_fault_trials).
+
+A fault that the snubber absorbed
+  With the snubber on v2, Cm2 at a tenth of its value no longer rings
+  through the vref phase: the transistors settle in 36 ns and the model in
+  38.7 ns at tt, so model_settle no longer caught it. That slip now shows
+  in the small kick (0.46 of the dip in fast mode on the schematic at tt),
+  and fault_cm2 is judged by kick_overshoot. The model's planted fault is
+  Cm1 at a tenth, after which the transistors settle in 74.3 ns and the
+  model in 73.8 ns at tt (schematic, build copies of the netlists).
 
 Open deviations from the plan
 -----------------------------
@@ -565,7 +662,7 @@ DAC units sized for the width error
   to 0.30%. A larger MR (10u x 8u) took the LSB's sigma to 0.27%, but at
   l = 8u against the Z copies' 4u it also took the LSB 0.9% low, which
   would shrink the trim range, so MR stays at 5u x 4u. Over the same 200
-  samples (``make trim-200``, runs/2026-12-26_trim_200) the largest step
+  samples (``make trim-200``, runs/2026-12-26_trim_200_drawn_buffer) the largest step
   is now 2.512 mV on average with 0.011 mV of sigma and at most 2.545 mV,
   and the window 2.597 mV on average with 0.069 mV of sigma. Two samples
   stay above 2.8 mV: sample 16 at 2.920 mV (mode shift +0.411 mV) and

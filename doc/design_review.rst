@@ -473,3 +473,202 @@ The reviewer found sound: the slew rates against the measured quiescent
 currents, the full kick's slowing by the limit, the 20 ps step (0.7 deg of
 delay at 98 MHz, stable far beyond the admittance at the ring), the shared
 poles, the 50 warm-up kicks, and the model bench's CPU time.
+
+Review of the drawn and repaired reference
+------------------------------------------
+
+The drawn, extracted buffer met every locked row at every corner. It was
+then read again as a designer reads it, with small kicks, extra load on
+vref, mismatch in the transients and every kick of the settling benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - The kick rings in small signal. A kick of a tenth of the charge (plate
+       reset to 0.9 V) overshoots 64% of its dip at tt, and the ratio grows
+       with extra load on vref. vref's closed-loop output impedance
+       resonates with the 22 pF near 90 to 125 MHz, while every broken loop
+       shows 49 degrees or more.
+     - high
+     - The ringing pair is the local loop through Cm1, MP9, the 1:6 mirror,
+       the TCFC node v2 and MNO. A snubber on v2 (4 pF in series with an
+       NMOS diode fed from vbp_tcfc, so its resistance follows the mode) and
+       Cm2 at 0.98 pF damp it (see the design notes, "Kick ring in small
+       signal").
+     - Row kick_overshoot (bench kick_small, at most 0.25 in both modes,
+       every corner). ``make load-range`` (0, 10 and 20 pF more on vref,
+       five corners, runs/).
+   * - R22
+     - Stage 1's sinks carry 41 uA against a 40 uA tail, so a fully steered
+       pair cuts a fold cascode off, and the tail's replica is not at MP0's
+       source-drain voltage. No transient runs with mismatch.
+     - medium-high
+     - Tail 30 uA against 42 uA sinks (1.36), MP0 cascoded by MP0C, and its
+       replica MP0R under its own cascode MP0CR. vbn_casc from its own
+       fixed stack, so it does not step with the mode.
+     - Row sink_tail (bench stab, at least 1.3, every corner); rows noise
+       and switch_fast. ``make fold-mismatch`` (mode switch through both
+       edges and the supply step, 10 samples at tt, least MN5A/B current
+       above 20% of rest, runs/).
+   * - R23
+     - A 300 mV, 20 ns drop of vdd moves vref by over 230 mV, and supply
+       rejection at 10 MHz is 2.4 dB, because Cm1 holds the output PMOS's
+       gate to out.
+     - medium
+     - An output stage whose gate drive is referred to vdd; an architecture
+       change, left until the specification is built.
+     - psrr_fast_10m stays in signoff/pending with its figure.
+   * - R24
+     - Over 48 samples at tt the trim window (largest step plus the mode
+       shift) reaches 2.92 mV against the own row's 3.0 mV.
+     - medium
+     - The DAC's units sized for the kit's width error. The window's spread
+       is the buffer's offset shift between modes, so this alone does not
+       reach 2.8 mV.
+     - ``make trim-200`` (200 samples at tt, runs/); row trim_window.
+   * - R25
+     - The settling benches judge the first kick and the last eight only.
+       CQ sits far from the pair (inp 126 fF of wiring, inn 89 fF). The
+       bias master copies a whole sink.
+     - low
+     - Every kick judged. CQ drawn beside the pair with inp and inn routed
+       alike. The master is half a sink.
+     - Rows fast_settle, lp_settle, switch_fast and switch_lp; tests
+       Settling and Model; doc/wiring.txt (written by scripts/wiring.py
+       from the extracted netlist).
+
+Review of the buffer repair plan
+--------------------------------
+
+The plan for R21, R22 and R25 was given, with the specification alone, to
+a reviewer who worked the cases below by hand and with small decks of kit
+devices. The plan then had a fixed resistor in the snubber, Cm2 doubled and
+a master of a quarter sink.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A fixed snubber resistor puts its zero near the low-power crossover,
+       and the low-power loop loses margin.
+     - high
+     - The resistor is an NMOS diode fed from vbp_tcfc, so it scales with
+       the mode.
+     - Rows pm_lp and loop_pm, every corner; kick_small in low power.
+   * - P2
+     - A small kick's ratio can pass while the full kick settles slowly
+       through the snubber's own time constant.
+     - high
+     - The snubber's current and capacitor were chosen with full kicks in
+       both modes beside the small one (design notes, "Kick ring in small
+       signal").
+     - Rows fast_settle and lp_settle, every corner; ``make load-range``.
+   * - P3
+     - Cm2 doubled lets MP12 cut off on a full kick, in low power most.
+     - medium
+     - Cm2 goes up by 1.4 times only (0.98 pF).
+     - Row lp_settle, every corner.
+   * - P4
+     - A master of a quarter sink slows the vbn_sink line about threefold
+       on a mode change.
+     - medium
+     - The master is half a sink. A third gave 75 ns on switch_fast at tt.
+     - Rows switch_fast and switch_lp, every corner.
+   * - P5
+     - The trim window alone does not prove that one code lands within
+       1.5 mV.
+     - low-medium
+     - No change: the locked row vref_trimmed judges the trimmed error
+       directly.
+     - Rows vref_trimmed and trim_window.
+   * - P6
+     - CQ was sized for the 40 uA tail.
+     - low
+     - CQ at 25 fF was tried and gave switch_fast 75 ns at ss_hot, so it
+       stays at 33 fF.
+     - Row switch_fast, every corner; runs/2026-12-26_fold_attempts.
+
+The reviewer found sound: MP0C's headroom at ss_cold, the fold margin with a
+30 uA tail, noise (at most about 18.7 uVrms estimated) and the supply
+current.
+
+Review of the fixed cascode line
+--------------------------------
+
+vbn_casc taken from its own fixed stack changes the bias generator, so the
+changed plan (the buffer as repaired above, the half master and the new
+stack) was given, with the specification alone, to a second reviewer, who
+built the parts as small decks of kit devices, with sizes of its own where
+the plan gave none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - With vbn_casc at 2.0 V the low-power pair loses its drain-source
+       voltage as the chip warms: 0.34 V at 27 C, 0.18 V at 85 C and
+       0.07 V at 125 C (tt), because vbn_casc and the fold nodes rise with
+       temperature while the tail node falls. Stage 1's gain drops and its
+       offset grows.
+     - high
+     - MNC3 four fingers (40u/24u) instead of one, so vbn_casc sits near
+       1.7 V; the reviewer's decks then give the pair at least 0.36 V at
+       125 C and the sinks at least 0.175 V over saturation in fast mode.
+     - Rows at ss_hot and ff_hot (85 C), vref_trimmed and trim_window;
+       ``make crossings``.
+   * - Q2
+     - The half master brings the sinks within 1% only 1.03 to 1.08 us
+       after speed rises, so the first kick can still see 1.4 to 2.7 mV of
+       stage-1 imbalance. A full master would cut that to a quarter.
+     - high
+     - No change: a full master cut both fold cascodes off for about
+       20 ns at the rise (least current 0.3% of rest with the fixed
+       cascode line, runs/2026-12-26_fold_attempts), and the half master
+       meets switch_fast at every corner.
+     - Row switch_fast at every corner; ``make fold-mismatch``.
+   * - Q3
+     - If vpl were switched onto vpp, the slice gates would share charge
+       with vpp at the edge and move the stack's current.
+     - low
+     - No change: the fast slices hang on their own line vpl and are
+       switched in their drains, and the stack's copy sits on vpp.
+     - Bench mode_switch.
+   * - Q4
+     - The snubber's diode cuts off when v2 steps down by 100 mV or more,
+       so it damps small swings better than large ones; its resistance is
+       9.7 to 10.6 kOhm fast and 48 to 50 kOhm in low power (4.9:1).
+     - low
+     - No change: the full kicks in both modes are judged by their own
+       rows, and a resistor pair switched by the speed pin is the
+       alternative if they tighten.
+     - Rows fast_settle and lp_settle; ``make load-range``.
+   * - Q5
+     - With the reviewer's replica sizes the vbp_cg slave's cascode leaves
+       saturation at 3.0 V and 125 C in fast mode; its current stays right.
+     - low
+     - The lower vbn_casc of Q1 gives it back most of the margin.
+     - ``make crossings``.
+
+The reviewer found sound: the stack's PMOS copy in saturation at every
+corner at 3.0 V, vbn_casc within 2 mV from 3.0 to 3.6 V, start-up with the
+100 us ramp, the fold current through a 0.6 V supply step (at least 60% of
+rest), the fall from fast to low power, and the snubber's current.

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Least fold-cascode current under mismatch, from the run folders of
 make fold-mismatch: the mode switch's rise (part 1) and fall (part 2) and the
-supply step, each with the same number of mismatch samples. Every run must
-print its figure; the least, as a share of rest, must stay above the bound.
+supply step, each with the same number of mismatch samples (the run with no
+mismatch, which signoff sim adds, is not counted). Every sample must print
+its figure; the least, as a share of rest, must stay above the bound.
 
 Usage: fold_least.py SPEC_FOLDER SAMPLES
 """
@@ -40,7 +41,8 @@ def least(spec, samples):
     spec = pathlib.Path(spec)
     found = {}
     for bench, part, name in WANTED:
-        runs = sorted(path for path in (spec / bench).glob("*") if path.is_dir() and part in path.name)
+        runs = sorted(path for path in (spec / bench).glob("*")
+                      if path.is_dir() and part in path.name and "_sample_" in path.name)
         if len(runs) != samples:
             raise FoldError(f"{bench} {part or 'runs'}: {len(runs)} run folders, {samples} samples wanted")
         found[name] = [(read_figure(run / "run.log", name), run.name) for run in runs]

@@ -84,6 +84,9 @@ class FoldLeast(unittest.TestCase):
         for bench, part, figure, values in (("mode_switch", "part_1.0_", "up_fold_pct", up),
                                             ("mode_switch", "part_2.0_", "down_fold_pct", down),
                                             ("supply_step", "", "step_fold_pct", step)):
+            nominal = spec / bench / f"tt_{part}".rstrip("_")
+            nominal.mkdir(parents=True, exist_ok=True)
+            (nominal / "run.log").write_text(f"{figure} = 1.0\n")
             for index, value in enumerate(values, 1):
                 run = spec / bench / f"tt_{part}sample_{index}"
                 run.mkdir(parents=True)
