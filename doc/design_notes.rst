@@ -271,7 +271,9 @@ Kick ring in small signal
 
   8 uA and 4 pF is kept. The full kick's own overshoot fell from 34 mV to
   about 14 mV, which the follower then removes at its own bandwidth, so
-  fast settling went from 18 to 34 ns at tt.
+  fast settling went from 18 to 33 ns at tt. On the extracted buffer the
+  small kick's ratio is 0.195 to 0.228 over the five corners, the worst at
+  ff_cold, and fast settling 26.4 to 42.5 ns (runs/2026-12-26_buffer_repair).
 
 Folding current on a steered pair
   The sinks carried 41 uA against a 40 uA tail, so a fully steered pair
@@ -310,7 +312,7 @@ Fold cascodes cut at the rising edge
 Bias master at half a sink
   The master copied a whole sink, so its 41 uA flowed only to set a gate.
   It is now half a sink (20.5 uA fast). The supply current in fast mode is
-  0.797 mA at tt against 0.804 mA, because the snubber takes 8 uA and the
+  0.802 mA at tt against 0.804 mA, because the snubber takes 8 uA and the
   cascode line 5 uA of the 20.5 uA saved.
 
 Layout
@@ -588,10 +590,11 @@ A fault that the snubber absorbed
   With the snubber on v2, Cm2 at a tenth of its value no longer rings
   through the vref phase: the transistors settle in 36 ns and the model in
   38.7 ns at tt, so model_settle no longer caught it. That slip now shows
-  in the small kick (0.46 of the dip in fast mode on the schematic at tt),
-  and fault_cm2 is judged by kick_overshoot. The model's planted fault is
-  Cm1 at a tenth, after which the transistors settle in 74.3 ns and the
-  model in 73.8 ns at tt (schematic, build copies of the netlists).
+  in the small kick, 0.48 to 0.55 of the dip over the corners, and
+  fault_cm2 is judged by kick_overshoot. The model's planted fault is Cm1
+  at a tenth, after which the transistors and the model ring through the
+  whole vref phase (75.2 and 75.0 ns) at every corner
+  (runs/2026-12-26_buffer_repair, ci_c514651.txt).
 
 Open deviations from the plan
 -----------------------------

@@ -121,67 +121,56 @@ shift between modes, which the smaller tail made larger; the own row's
 The real-number model (model/, doc/design.rst "Real-number model") is
 fitted at every corner by the sign-off bench ``model`` from block
 simulations of the transistors and held to them on fast settling: model
-against transistors 17.5 against 18.1 ns at tt, 22.1 against 20.6 at
-ss_cold, 18.1 against 18.5 at ss_hot, 17.7 against 17.7 at ff_cold and 15.8
-against 16.6 at ff_hot. Its fitted parameters at tt (ss_cold in brackets):
+against transistors 35.6 against 33.4 ns at tt, 44.6 against 39.1 at
+ss_cold, 44.2 against 42.5 at ss_hot, 29.1 against 26.4 at ff_cold and 29.5
+against 28.3 at ff_hot. Its fitted parameters at tt (ss_cold in brackets):
 decap 20.0 pF (22.0), sampling plate 2.01 pF (2.21), vset0 0.99958 V
 (1.00369), trim LSB 2.504 mV (2.510) and sign bit -40.02 mV (-40.19), the
-least damped closed-loop pair with 22 pF at 97.5 MHz, damping 0.49 (89.1
-MHz, 0.48) in fast mode and 25.2 MHz, 0.43 (22.7 MHz, 0.42) in low power,
-output quiescent current 450 uA (315) in fast mode and 48 uA (34) in low
-power, so a slew of 19.7 V/us (12.7) and 2.1 V/us (1.4), 8 (10) sections
-in fast mode, and the bias lines 63% of their way 190 ns (210) after the
-speed pin rises and 150 ns (165) after it falls. The planted fault for the
-model is Cm2 at a tenth of its value (tests/faults/cm2.patch), after which
-the model settles in 75 ns, the whole vref phase, at every corner; Cm1 ten
-times too large, the slip first planned, leaves settling within 60 ns
-(runs/2026-12-26_fault_trials, design notes "A fault that moved no row").
+least damped closed-loop pair with 22 pF at 123.2 MHz, damping 0.62 (107.9
+MHz, 0.60) in fast mode and 28.7 MHz, 0.57 (25.3 MHz, 0.55) in low power,
+against 0.49 and 0.43 before the snubber, output quiescent current 459 uA
+(323) in fast mode and 49 uA (35) in low power, so a slew of 20.2 V/us
+(12.9) and 2.2 V/us (1.4), 10 (10) sections in fast mode, and the bias
+lines 63% of their way 350 ns (385) after the speed pin rises and 260 ns
+(285) after it falls, where the full-sink master gave 190 ns. The model's
+overshoot after the full kick is 9.0 mV against the transistors' 15.7 mV
+at tt, because the snubber's diode damps less on a large swing than the
+model's linear fit. The planted fault for the model is Cm1 at a tenth of
+its value (tests/faults/cm1.patch), after which model and transistors ring
+through the whole vref phase (75.0 and 75.2 ns) at every corner; Cm2 at a
+tenth, the model's fault before the snubber, now settles within 60 ns and
+is caught by kick_overshoot, 0.48 to 0.55 over the corners
+(tests/faults/cm2.patch, design notes "A fault that the snubber
+absorbed").
 
-The model's records at tt (``make record-kicks``,
-runs/2026-12-26_record_kicks): over 10,000 fast-mode kicks whose charge
+The model's long records were made with the buffer before its snubber and
+fold repair and have not been run again: at tt (``make record-kicks``,
+runs/2026-12-26_record_kicks) over 10,000 fast-mode kicks whose charge
 follows a fixed-seed sequence of 12-bit codes, the worst error 60 ns after
-a kick is -64 uV (0.26 LSB of 244 uV, at code 4089), the mean -24.5 uV and
-sigma 15.7 uV, correlated with the code at -0.974 and with the previous
-code at -0.04, and every kick settles to 1 mV within 17.5 ns and to half an
-LSB within 46.1 ns. ``make record-switch`` (runs/2026-12-26_record_switch):
-with kicks running from the edge, the model's kicks settle within 60 ns from
-the seventh after the speed pin rises (0.6 us) and within 600 ns from the
-third after it falls (2 us), and settle in 17.6 ns and 107.8 ns once the
-gaps are over, against 18.1 ns and 107.5 ns on the transistors (mode_switch
-parts 3 and 4); on top_lp's kicks the model settles in 108.0 ns against the
-transistors' 107.1 ns.
+a kick was -64 uV (0.26 LSB of 244 uV), and every kick settled to 1 mV
+within 17.5 ns; ``make record-switch`` (runs/2026-12-26_record_switch)
+held the model to the transistors' mode_switch and top_lp.
 
-The extracted buffer settles faster in fast mode than the schematic with
-its estimated loads did, and up to 18 ns slower in low-power mode at tt,
-ss_cold and ss_hot. The first drawn cut lost 19 deg of the Miller loop's
-margin to long tracks on v1, a and v2 (design notes, "The first drawn
-buffer"), and Magic's netlist, a transistor for every finger, made the
-sign-off 1.7 times slower until the fingers were joined ("Every finger a
-transistor"). CI on a clean clone of b34b756 took 1,118 s on 8 cores
-(runs/2026-12-26_model/ci_b34b756.txt): the whole-reference rows 578 s and
-73 CPU minutes of benches (the longest are the model bench, 14, mode_switch,
-12, and trim, 10), its two faults 382 s, and the drawn buffer's own
-sign-off ended `SIGNOFF PASS` with its layout fault caught. Every
-operating point starts
-from a generated guess (design notes, "Every operating point stepped
-gmin"), and no run reached ngspice's transient fallback. Against the first
-complete reference (runs/2026-12-25_first_reference): idd_fast rose from
-0.73 to 0.80 mA at tt and to 1.05 mA at ff_hot (limit 1.1), because the
-bias generator's master copies the whole 41 uA sink in fast mode and feeds
-four slaves, 81 uA in all (design notes, "Bias lines that moved apart on a
-mode change"). The trim search chose the full sweep's code at all ten
-samples at tt (runs/2026-12-25_trim_sweep_tt, compare.txt, schematic).
+CI on a clean clone of c514651 with an empty HOME took 1,212 s on 8 cores
+(runs/2026-12-26_buffer_repair/ci_c514651.txt): the whole-reference rows
+589 s and 75.6 CPU minutes of benches (the longest are the model bench,
+14.5, mode_switch, 12.3, and trim, 10.0), its three faults 480 s, and the
+drawn buffer's own sign-off ended `SIGNOFF PASS` with its layout fault
+caught. Every operating point starts from a generated guess (design notes,
+"Every operating point stepped gmin"), regenerated for this buffer
+(``make nodeset``).
 
-Crossings (runs/2026-12-25_layout/crossings, extracted buffer, eight
-corners: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, sf and fs at both
-temperature ends, ss with bcs passives and bipolars, ff with wcs): every
-row met. fast_settle 17.0 to 20.2 ns, lp_settle 90 to 134 ns, pm_fast
-67.4 to 68.7 deg, pm_lp 66.2 to 68.6 deg, loop_pm 50.4 to 55.0 deg,
-loop_gm 14.8 to 16.8 dB, switch_fast 17.0 to 20.8 ns, switch_lp 90 to
-134 ns, idd_fast up to 1.034 mA and idd_lp up to 0.256 mA (ff at 3.0 V and
-85 C), startup within 4.2 us of the ramp's end, npn_vce at most 0.69 V,
-psrr at 10 kHz 62.7 to 65.7 dB. The schematic's crossings before the
-layout are in runs/2026-12-25_crossings.
+The crossings (``make crossings``) and the records of the supply step and
+of kicks through the mode edges (``make records``) were last run on the
+buffer before these repairs (runs/2026-12-25_layout/crossings,
+runs/2026-12-25_records) and have not been run on this one; the supply
+step with mismatch is in runs/2026-12-26_fold_mismatch. Against the drawn
+buffer before the repairs, idd_fast is 0.802 mA at tt against 0.804 mA:
+the half-sink master saves 20.5 uA, and the snubber (8 uA) and the fixed
+cascode line (5 uA) take most of that back; at ff_hot it is 1.048 mA
+(limit 1.1). In the start-up curve with the 1 us ramp vref now reaches the
+supply, 3.30 V, before the reference is up (2.87 V before); no row bounds
+it (doc/datasheet.rst, "Typical curves").
 
 ## Use
 
