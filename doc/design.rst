@@ -261,8 +261,9 @@ as v2 does in the circuit, so the overshoot after a large kick grows.
 Each admittance is a sum of pole-residue sections, one shared pole set for
 the two paths of a mode, and each section is stepped exactly for an error
 held over a step. The closed loop's poles with the 22 pF on vref are printed
-by the bench; at tt the least damped pair is at 98 MHz with a damping of
-0.49 in fast mode and at 25 MHz with 0.43 in low power.
+by the bench; at tt the least damped pair is at 123 MHz with a damping of
+0.62 in fast mode and at 29 MHz with 0.57 in low power (0.49 and 0.43
+before the snubber on v2; runs/2026-12-26_buffer_repair).
 
 The speed pin moves the buffer between the two modes' admittances. Both
 modes' paths run on the same error and their currents are weighted by the
