@@ -516,7 +516,9 @@ vref, mismatch in the transients and every kick of the settling benches.
      - Row sink_tail (bench stab, at least 1.3, every corner); rows noise
        and switch_fast. ``make fold-mismatch`` (mode switch through both
        edges and the supply step, 10 samples at tt, least MN5A/B current
-       above 20% of rest, runs/).
+       above 20% of rest, runs/): met through both edges (30.1% and
+       43.1%), missed through the supply step (2.6%), which stays in
+       signoff/pending with R23.
    * - R23
      - A 300 mV, 20 ns drop of vdd moves vref by over 230 mV, and supply
        rejection at 10 MHz is 2.4 dB, because Cm1 holds the output PMOS's
@@ -532,7 +534,8 @@ vref, mismatch in the transients and every kick of the settling benches.
      - The DAC's units sized for the kit's width error. The window's spread
        is the buffer's offset shift between modes, so this alone does not
        reach 2.8 mV.
-     - ``make trim-200`` (200 samples at tt, runs/); row trim_window.
+     - ``make trim-200`` (200 samples at tt, runs/): worst 2.863 mV, five
+       samples above 2.8 mV, in signoff/pending; row trim_window.
    * - R25
      - The settling benches judge the first kick and the last eight only.
        CQ sits far from the pair (inp 126 fF of wiring, inn 89 fF). The
