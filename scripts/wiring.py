@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from merge_fingers import lines_of
+
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = re.compile(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[afpnumk])?", re.IGNORECASE)
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
@@ -25,13 +27,7 @@ def farads(text):
 def wiring(text):
     """Femtofarads per net; a capacitor between two nets counts on both."""
     nets = {}
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in lines_of(text):
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
             continue
