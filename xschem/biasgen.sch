@@ -6,7 +6,7 @@ S {}
 E {}
 T {Bias generator for the TCFC buffer, PTAT from vpp} 0 0 0 0 0.4 0.4 {}
 T {Typed out by xschem/gen/biasgen.py. Edit the script, not this schematic.} 0 40 0 0 0.2 0.2 {}
-T {Master: sink and NMOS cascode replica} 400 100 0 0 0.3 0.3 {}
+T {Master: half a sink} 400 100 0 0 0.3 0.3 {}
 T {Reference for the fixed cascode current} 400 840 0 0 0.3 0.3 {}
 T {Cascode line, fixed current} 400 1580 0 0 0.3 0.3 {}
 T {Slaves on vbn_sink} 1500 100 0 0 0.3 0.3 {}

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 700 220 0 0 {name=l2 lab=vbp_tail}
 N 740 190 740 160 {lab=vdd}
 C {devices/lab_pin.sym} 740 160 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 740 220 0 1 {name=l4 lab=vdd}
-T {tail 30 uA, 1.37 times below the sinks,
+T {tail 30 uA, the sinks 1.36 times that,
 so neither fold cascode cuts off
 when the pair is steered fully} 870 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1230 220 0 0 {name=MP0C
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 2120 1140 0 0 {name=l72 lab=vbp_tcfc}
 N 2160 1110 2160 1080 {lab=vdd}
 C {devices/lab_pin.sym} 2160 1080 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 2160 1140 0 1 {name=l74 lab=vdd}
-T {7.6 uA fast, 0.85 uA low power} 2290 1110 0 0 0.2 0.2 {}
+T {8 uA fast, 0.9 uA low power} 2290 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1140 0 0 {name=MNSN
 l=1u
 w=10u

@@ -10,7 +10,7 @@ sheet.ipin("vpp", "fast", "fastb")
 sheet.opin(*BIAS_NETS)
 
 # groups, column by column
-master = sheet.group("Master: sink and NMOS cascode replica")
+master = sheet.group("Master: half a sink")
 reference = sheet.group("Reference for the fixed cascode current")
 cascode = sheet.group("Cascode line, fixed current")
 sheet.column()

@@ -24,7 +24,7 @@ output = sheet.group("Push-pull output stage")
 # Devices are listed in netlist order. The group only sets where a device
 # is drawn.
 stage1.pmos("MP0", "tc", "vbp_tail", "vdd", "vdd", "40u", "2u", ng=4,
-            note="tail 30 uA, 1.37 times below the sinks,\nso neither fold cascode cuts off\nwhen the pair is steered fully")
+            note="tail 30 uA, the sinks 1.36 times that,\nso neither fold cascode cuts off\nwhen the pair is steered fully")
 stage1.pmos("MP0C", "tail", "vbp_casc", "tc", "vdd", "40u", "0.5u", ng=4, beside=True,
             note="cascode: MP0 sits at its replica's Vsd")
 stage1.pmos("MP1A", "fa", "inn", "tail", "tail", "400u", "1u", ng=40,
@@ -55,7 +55,7 @@ stage2.pmos("MP12", "v2", "vbp_cg", "x", "vdd", "100u", "0.5u", ng=10,
             note="gmt 0.68 mS, common-gate buffer\nfor the Cm2 current")
 stage2.cmim("CM2", "c2", "out", "25.6u", "25.6u", note="Cm2 0.98 pF: gmt/Cm2 110 MHz")
 stage2.pmos("MPSN", "v2d", "vbp_tcfc", "vdd", "vdd", "8u", "1u",
-            note="7.6 uA fast, 0.85 uA low power")
+            note="8 uA fast, 0.9 uA low power")
 stage2.nmos("MNSN", "v2d", "v2d", "vss", "vss", "10u", "1u", beside=True,
             note="1/gm follows the mode, so the damping\nzero stays below each mode's ring")
 stage2.cmim("CSN", "v2", "v2d", "36.5u", "36.5u", count=2,
