@@ -254,8 +254,8 @@ Kick ring in small signal
   one resistor cannot suit both modes. The damping resistor is now the
   1/gm of an NMOS diode MNSN fed from vbp_tcfc (MPSN, 8 uA fast, 0.9 uA
   low power), behind 4 pF (CSN), so it follows the mode, and Cm2 went from
-  0.70 to 0.98 pF. At tt on the schematic (kick_small, top_fast, top_lp)
-  the diode current and capacitor gave:
+  0.70 to 0.98 pF. At tt on the schematic (kick_small, top_fast, top_lp,
+  runs/2026-12-26_snubber_sweep) the diode current and capacitor gave:
 
   ==========  =====  ================  ================
   bias, C     ratio  fast settle (ns)  low power (ns)
