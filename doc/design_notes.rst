@@ -279,12 +279,13 @@ Folding current on a steered pair
   The sinks carried 41 uA against a 40 uA tail, so a fully steered pair
   cut one fold cascode off. The tail is now 30 uA (MP0R 9.07u against
   MP0's 40u at the same slave current), the sinks 42 uA, a ratio of 1.36
-  at every corner (stab, extracted). MP0 sits under a cascode MP0C on
+  at every corner (stab, extracted, runs/2026-12-26_buffer_repair). MP0
+  sits under a cascode MP0C on
   vbp_casc, and its replica MP0R under MP0CR, with MP0R's gate on MP0CR's
   drain, so the replica works at MP0's source-drain voltage (0.33 V at tt,
   0.09 V above its saturation voltage). The total current of stage 1 is
   twice the sink current whatever the tail, so the smaller tail saves
-  nothing on the supply. Noise stays at 13.3 uVrms at tt.
+  nothing on the supply. Noise stays at 13.3 uVrms at tt (same run).
 
 Fold cascodes cut at the rising edge
   The ratio alone does not keep the fold cascodes on through a mode change.
@@ -312,8 +313,9 @@ Fold cascodes cut at the rising edge
 Bias master at half a sink
   The master copied a whole sink, so its 41 uA flowed only to set a gate.
   It is now half a sink (20.5 uA fast). The supply current in fast mode is
-  0.802 mA at tt against 0.804 mA, because the snubber takes 8 uA and the
-  cascode line 5 uA of the 20.5 uA saved.
+  0.802 mA at tt against 0.804 mA (runs/2026-12-26_buffer_repair and
+  runs/2026-12-26_model, extracted), because the snubber takes 8 uA and
+  the cascode line 5 uA of the 20.5 uA saved.
 
 Layout
 ------
