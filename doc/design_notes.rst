@@ -280,10 +280,10 @@ Folding current on a steered pair
   cut one fold cascode off. The tail is now 30 uA (MP0R 9.07u against
   MP0's 40u at the same slave current), the sinks 42 uA, a ratio of 1.36
   at every corner (stab, extracted, runs/2026-12-26_buffer_repair). MP0
-  sits under a cascode MP0C on
-  vbp_casc, and its replica MP0R under MP0CR, with MP0R's gate on MP0CR's
-  drain, so the replica works at MP0's source-drain voltage (0.33 V at tt,
-  0.09 V above its saturation voltage). The total current of stage 1 is
+  sits under a cascode MP0C on vbp_casc, and its replica MP0R under
+  MP0CR, with MP0R's gate on MP0CR's drain, so the replica works at MP0's
+  source-drain voltage (0.33 V at tt, 0.09 V above its saturation
+  voltage, from an operating point of the schematic). The total current of stage 1 is
   twice the sink current whatever the tail, so the smaller tail saves
   nothing on the supply. Noise stays at 13.3 uVrms at tt (same run).
 
