@@ -9,7 +9,11 @@
 let ve_nominal = 0.383
 let state_ok = 0
 let core_ok = 0
-if (st_vref ge 0.98) & (st_vref le 1.02) & (st_vbg ge 1.0) & (st_vbg le 1.2) & (st_ve ge 0.5*ve_nominal) & (st_ve le 1.5*ve_nominal)
+
+* bandgap_ok alone serves a bench whose vref still moves at the end
+let bandgap_ok = 0
+let bandgap_ok = (st_vbg ge 1.0) & (st_vbg le 1.2) & (st_ve ge 0.5*ve_nominal) & (st_ve le 1.5*ve_nominal)
+if (st_vref ge 0.98) & (st_vref le 1.02) & bandgap_ok
   let core_ok = 1
 else
   echo "state check failed: vref $&st_vref V (0.98 to 1.02), vbg $&st_vbg V (1.0 to 1.2), ve $&st_ve V (50 to 150% of $&ve_nominal)"

@@ -386,7 +386,15 @@ class Static(unittest.TestCase):
         self.assertAlmostEqual(fig["step_fast_recover_ns"], 35.5, delta=1.5)
 
 
+def window_us(name, start):
+    """The run's length after its edge in us, as the bench sets it."""
+    text = (ROOT / f"benches/{name}.spice").read_text()
+    return float(re.search(rf"^let const\.tstop = {start} \+ (\d+)u$", text, re.M).group(1))
+
+
 class StartUp(unittest.TestCase):
+    # fake_trim_on holds vset at code 00000 until then, and the code then
+    # moves it at once, so vref is ready exactly when the DAC turns on
 
     def test_ready_after_the_ramp(self):
         # vset turns on 50 us after a 100 us ramp ends
@@ -397,6 +405,33 @@ class StartUp(unittest.TestCase):
     def test_ready_before_the_ramp_ends(self):
         _, fig = bench("startup", "early", tramp="100u", fake_ton="20u")
         self.assertEqual(fig["t_ready_us"], 0)
+
+    def test_trim_code_taken_back(self):
+        # 10000 puts vref 40 mV low and 01111 37.5 mV high, outside the
+        # state check's 20 mV unless the bench takes the code back
+        for code in (16, 15, 29):
+            with self.subTest(trimcode=code):
+                _, fig = bench("startup", f"code_{code}", tramp="1u", trimcode=code)
+                self.assertEqual(fig["t_ready_us"], 0)
+                self.assertIn("vce_max_v", fig)
+
+    def test_late_trim_dac(self):
+        for code, ramp, late in ((16, "100u", 50), (15, "1u", 120), (29, "1u", 180)):
+            with self.subTest(trimcode=code, tramp=ramp):
+                _, fig = bench("startup", f"late_{code}", tramp=ramp, trimcode=code,
+                               fake_trim_on=f"{{tramp+{late}u}}")
+                self.assertAlmostEqual(fig["t_ready_us"], late, delta=0.5)
+
+    def test_not_settled(self):
+        # the code arrives 10 us before the end: vref moves by 40 mV in the
+        # last 20 us, and the figure is the whole window after the ramp
+        window = window_us("startup", "tramp")
+        output, fig = bench("startup", "not_settled", tramp="100u", trimcode=16,
+                            fake_trim_on=f"{{tramp+{window - 10}u}}")
+        self.assertEqual(fig["t_ready_us"], window)
+        self.assertGreater(window, 200)
+        self.assertNotIn("vce_max_v", fig)
+        self.assertIn("not settled: vref still moves", output)
 
 
 class StateCheck(unittest.TestCase):
@@ -420,6 +455,18 @@ class StateCheck(unittest.TestCase):
                 for figure in figures:
                     self.assertNotIn(figure, fig)
                 self.assertIn("failed", output)
+
+    def test_dead_bandgap_under_a_moving_vref(self):
+        # vref still moves at the end, which waives its level, but the
+        # bandgap is dead: no figure
+        for name, start in (("startup", "tramp"),):
+            with self.subTest(bench=name):
+                late = window_us(name, start) - 10
+                output, fig = bench(name, "moving_dead", trimcode=16, fake_vbg=0, fake_ve=0,
+                                    fake_trim_on=f"{{{start}+{late}u}}")
+                self.assertNotIn("t_ready_us", fig)
+                self.assertNotIn("not settled", output)
+                self.assertIn("state check failed", output)
 
     def test_clock_that_never_kicks(self):
         # the reference switch never closes: the benches must not report a
