@@ -434,6 +434,49 @@ class StartUp(unittest.TestCase):
         self.assertIn("not settled: vref still moves", output)
 
 
+class TrimEdge(unittest.TestCase):
+    # the same late DAC as in StartUp, counted from the pins' edge at tedge
+
+    def test_each_part(self):
+        for part, code, late in ((1, 16, 80), (1, 15, 150), (2, 29, 40), (2, 16, 190)):
+            with self.subTest(part=part, trimcode=code):
+                output, fig = bench("trim_edge", f"part_{part}_code_{code}", part=part, trimcode=code,
+                                    fake_trim_on=f"{{tedge+{late}u}}")
+                self.assertAlmostEqual(fig["t_ready_us"], late, delta=0.5)
+                self.assertNotIn("failed", output)
+
+    def test_code_at_once(self):
+        # the stand-in follows the pins within their 100 ns edge
+        for part in (1, 2):
+            with self.subTest(part=part):
+                _, fig = bench("trim_edge", f"at_once_{part}", part=part, trimcode=16)
+                self.assertLess(fig["t_ready_us"], 0.2)
+
+    def test_low_power_before_the_edge(self):
+        # part 1 starts without dvdd, so in low-power mode: a 3 mV mode shift
+        # is seen before the edge, and code 00000 leaves nothing else to move
+        _, fig = bench("trim_edge", "low_power_first", part=1, trimcode=0, fake_shift="3m")
+        self.assertLess(fig["t_ready_us"], 0.2)
+        self.assertGreater(fig["t_ready_us"], 0)
+        _, fig = bench("trim_edge", "fast_first", part=2, trimcode=0, fake_shift="3m")
+        self.assertEqual(fig["t_ready_us"], 0)
+
+    def test_not_settled(self):
+        window = window_us("trim_edge", "tedge")
+        for part in (1, 2):
+            with self.subTest(part=part):
+                output, fig = bench("trim_edge", f"not_settled_{part}", part=part, trimcode=16,
+                                    fake_trim_on=f"{{tedge+{window - 10}u}}")
+                self.assertEqual(fig["t_ready_us"], window)
+                self.assertGreater(window, 200)
+                self.assertIn("not settled: vref still moves", output)
+
+    def test_unknown_part(self):
+        output, fig = bench("trim_edge", "part_3", part=3, trimcode=16)
+        self.assertEqual(fig, {})
+        self.assertIn("no figures", output)
+
+
 class StateCheck(unittest.TestCase):
     # a reference stuck at zero must print none of its rows' figures
 
@@ -443,6 +486,7 @@ class StateCheck(unittest.TestCase):
         "bgstab": ["pm_deg"], "vref": ["vref_v"],
         "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
         "psrr": ["psrr_10k_db", "psrr_10m_db", "psrr_lp_10m_db"], "startup": ["t_ready_us", "vce_max_v"],
+        "trim_edge": ["t_ready_us"],
         "mode_switch": ["switch_fast_ns", "switch_lp_ns"],
         "supply_step": ["step_fast_mv", "step_fast_recover_ns", "step_lp_mv"],
         "kick_small": ["fast_ratio", "lp_ratio", "overshoot_ratio"],
@@ -459,7 +503,7 @@ class StateCheck(unittest.TestCase):
     def test_dead_bandgap_under_a_moving_vref(self):
         # vref still moves at the end, which waives its level, but the
         # bandgap is dead: no figure
-        for name, start in (("startup", "tramp"),):
+        for name, start in (("startup", "tramp"), ("trim_edge", "tedge")):
             with self.subTest(bench=name):
                 late = window_us(name, start) - 10
                 output, fig = bench(name, "moving_dead", trimcode=16, fake_vbg=0, fake_ve=0,
@@ -508,7 +552,7 @@ class StateCheck(unittest.TestCase):
         case = OUT / "fake_no_fast_net.spice"
         OUT.mkdir(parents=True, exist_ok=True)
         case.write_text(renamed)
-        for name in ["top_fast", "vref", "stab", "trim", "startup"]:
+        for name in ["top_fast", "vref", "stab", "trim", "startup", "trim_edge"]:
             with self.subTest(bench=name):
                 _, fig = bench(name, "no_fast", swap=str(case.relative_to(ROOT)))
                 for figure in self.FIGURES[name]:
