@@ -17,11 +17,9 @@ resistor = sheet.group("output resistor")
 vset_filter = sheet.group("vset filter")
 sheet.column()
 trim = sheet.group("trim reference, I_Z / 4")
-enable = sheet.group("enable, on for any code but 00000")
 mirror = sheet.group("NMOS 5 : 2")
 sheet.column()
-idle = sheet.group("idle detect and clamps")
-line = sheet.group("PMOS line, 10 units")
+loop = sheet.group("PMOS line and its follower loop")
 sheet.column()
 elements = sheet.group("trim elements")
 sign = sheet.group("sign element, -16 LSB")
@@ -50,54 +48,57 @@ trim.rppd("RR0", "rr1", "sr", "1u", "160u")
 trim.rppd("RR1", "rr2", "rr1", "1u", "160u")
 trim.rppd("RR2", "rr3", "rr2", "1u", "160u")
 trim.rppd("RR3", "vdd", "rr3", "1u", "160u")
-trim.pmos("MR", "dr", "vpz", "sr", "vdd", "5u", "4u",
+trim.pmos("MR", "vnr", "vpz", "sr", "vdd", "5u", "4u",
           note="w / 4 and 4 R_Z in series keep the\nZ unit's density at 2.50 uA")
 
-enable.nmos("MEN", "dr", "t[4:0]", "vnr", "vss", "1u", "0.5u", count=5)
-
 mirror.nmos("MND", "vnr", "vnr", "vss", "vss", "4u", "240u", count=5)
-mirror.nmos("MNO", "vpd", "vnr", "vss", "vss", "4u", "240u", count=2, beside=True,
+mirror.nmos("MNO", "pds", "vnr", "vss", "vss", "4u", "240u", count=2, beside=True,
             note="1.0 uA into the PMOS line\n"
                  "long units at 0.7 V overdrive keep their\n"
                  "flicker out of the trim current\n"
                  "4u x 240u halves the 5:2 error, which scales every step")
 mirror.cpara("CW3", "vnr", "10f", note="estimated wire load")
 
-idle.pmos("MIDP", "idle", "vss", "vdd", "vdd", "0.5u", "100u")
-idle.nmos("MIDN", "idle", "t[4:0]", "vss", "vss", "1u", "0.5u", count=5, beside=True)
-idle.pmos("MIVP", "idleb", "idle", "vdd", "vdd", "1u", "0.5u")
-idle.nmos("MIVN", "idleb", "idle", "vss", "vss", "1u", "0.5u", beside=True)
-idle.nmos("MKN", "vnr", "idle", "vss", "vss", "1u", "1u")
-idle.pmos("MKP", "vpd", "idleb", "vdd", "vdd", "1u", "1u", beside=True)
-idle.cpara("CW6", "idle", "5f", note="estimated wire load")
-idle.text("idle is high only for code 00000 and then holds vnr at vss and vpd at vdd,\n"
-          "so no gate line is left at a leakage-defined voltage. A NOR of series devices\n"
-          "would leave floating nodes between off devices, which stall the operating point.\n"
-          "MIDP draws at most 0.25 uA, and only while a bit is set.")
-
-line.pmos("MPD", "vpd", "vpd", "vdd", "vdd", "3u", "240u", count=10,
+loop.pmos("MPD", "pds", "vpd", "vdd", "vdd", "3u", "240u", count=10,
           note="unit = 1 LSB = I_Z / 100 = 2.5 mV on R_out\n"
                "3u x 240u per unit keeps the overdrive of 1.5u x 120u\n"
                "and halves the kit's 3 nm width error, which set most\n"
                "of that unit's 0.18 % sigma (0.09 % now)")
-line.cpara("CW4", "vpd", "20f", note="estimated wire load")
+loop.ammeter("Vdloop", "pds", "pdg", note="0 V loop probe for the stability bench")
+loop.pmos("MF", "vss", "pdg", "vpd", "vpd", "100u", "1u",
+          note="follower onto the 100 pF of unit gates\n"
+               "own well on its source keeps pds above MNO's saturation at 3.0 V")
+loop.pmos("MFB", "vpd", "vpz", "sfb", "vdd", "5u", "4u",
+          note="2.5 uA through MF, as MR")
+loop.rppd("RFB", "vdd", "sfb", "1u", "640u")
+loop.cmim("CL0", "pds", "vss", "124e-6", "124e-6",
+          note="13.5 pF each, the loop's dominant pole:\n"
+               "15 kHz at 60 deg, below the units' own\n"
+               "right-half-plane zero near 50 kHz")
+loop.cmim("CL1", "vdd", "pds", "107e-6", "107e-6", beside=True,
+          note="the pair starts pds near its final value\n"
+               "as vdd ramps, so vpd comes from above")
+loop.cpara("CW4", "vpd", "20f", note="estimated wire load")
+loop.cpara("CW6", "pds", "10f", note="estimated wire load", beside=True)
+loop.text("MPD senses the line's current against MNO's 1.0 uA at pds, and MF drives vpd from it.\n"
+          "vpd is pulled down on MF's current, so the line settles with the loop instead\n"
+          "of slewing its 100 pF on 1 uA, and every line is biased at every code.")
 
 elements.pmos("MP1", "dp[0]", "vpd", "vdd", "vdd", "3u", "240u",
               note="weights 1, 2, 4 and 8, and the sign element of 16")
 elements.pmos("MP2", "dp[1]", "vpd", "vdd", "vdd", "3u", "240u", count=2)
 elements.pmos("MP4", "dp[2]", "vpd", "vdd", "vdd", "3u", "240u", count=4)
 elements.pmos("MP8", "dp[3]", "vpd", "vdd", "vdd", "3u", "240u", count=8)
-elements.pmos("MP16", "dp[4]", "vpd", "vdd", "vdd", "3u", "240u", count=16)
-elements.nmos("MSW", "dp[3:0]", "t[3:0]", "vset", "vss", "1u", "0.5u", count=4)
-elements.nmos("MSW4", "dp[4]", "t[4]", "vns", "vss", "1u", "0.5u", beside=True,
-              note="switches open an element, so code 00000 draws no DAC current\n"
-                   "switches and logic are 1u x 0.5u, their drop stays below 1 mV")
-elements.pmos("MHOLD", "dp[4:0]", "t[4:0]", "vdd", "vdd", "1u", "1u", count=5,
+elements.pmos("MP16", "vns", "vpd", "vdd", "vdd", "3u", "240u", count=16,
+              note="always on into the sign mirror, so it is ready at every code")
+elements.nmos("MSW", "dp[3:0]", "t[3:0]", "vset", "vss", "1u", "0.5u", count=4,
+              note="switches and logic are 1u x 0.5u, their drop stays below 1 mV")
+elements.pmos("MHOLD", "dp[3:0]", "t[3:0]", "vdd", "vdd", "1u", "1u", count=4,
               note="MHOLD ties the drain of an element that is switched off to vdd,\n"
-                   "so no drain floats between two off devices at code 00000")
+                   "so it carries no current and no drain floats at code 00000")
 
 sign.nmos("MSD", "vns", "vns", "ssd", "vss", "20u", "200u")
-sign.nmos("MSS", "vset", "vns", "sss", "vss", "20u", "200u", beside=True,
+sign.nmos("MSS", "sink", "vns", "sss", "vss", "20u", "200u", beside=True,
           note="1:1 sink of MP16, sized for the -1 to 0 step where all bits toggle\n"
                "4000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two\n"
                "four times the area of 10u x 100u halves the sink's ratio error,\n"
@@ -105,8 +106,10 @@ sign.nmos("MSS", "vset", "vns", "sss", "vss", "20u", "200u", beside=True,
 sign.rppd("RSD", "ssd", "vss", "2u", "1440u")
 sign.rppd("RSS", "sss", "vss", "2u", "1440u",
           note="2u x 1440u, the same 187 kOhm at four times the area")
-sign.nmos("MSOFF", "vns", "tb[4]", "vss", "vss", "1u", "0.5u",
-          note="MSOFF holds the sink off for positive codes")
+sign.nmos("MSW4", "sink", "t[4]", "vset", "vss", "1u", "0.5u")
+sign.nmos("MDUMP", "sink", "tb[4]", "vdd", "vss", "1u", "0.5u", beside=True,
+          note="the sink is steered, not switched off:\n"
+               "to vset for negative codes, to vdd otherwise")
 sign.cpara("CW5", "vns", "10f", note="estimated wire load")
 
 if __name__ == "__main__":
