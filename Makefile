@@ -82,13 +82,17 @@ signoff: netlist
 	  $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml)/spec || exit 1; \
 	done
 
+# Every record target writes runs/DATE_NAME; RECORD_SUFFIX=_x keeps a second
+# record of the same day beside the first.
+RECORD_SUFFIX ?=
+
 # each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; the output is recorded, misses included
 CROSSING_BENCHES := vref stab top_fast top_lp startup lvlshift mode_switch psrr supply_step
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
 JOBS ?= 8
 crossings: netlist
-	@record=runs/$$(date +%F)_crossings; mkdir -p $$record; \
+	@record=runs/$$(date +%F)_crossings$(RECORD_SUFFIX); mkdir -p $$record; \
 	command="signoff sim signoff/crossings/blaref.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings"; \
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
 	$$command 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
@@ -100,7 +104,7 @@ crossings: netlist
 # run's figures are kept, since there is no row to tabulate them
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 records: netlist
-	@record=runs/$$(date +%F)_records; mkdir -p $$record; \
+	@record=runs/$$(date +%F)_records$(RECORD_SUFFIX); mkdir -p $$record; \
 	one="signoff sim signoff/records/blaref.toml supply_step --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/step"; \
 	two="signoff sim signoff/records/blaref.toml mode_switch_through --at part=3,4 --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/through"; \
 	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
@@ -119,7 +123,7 @@ MODEL_FIT := signoff sim signoff/blaref.toml model --corner $(MODEL_CORNER) --ou
 MODEL_RUN := build/records/model/spec/model/$(MODEL_CORNER)
 .PHONY: record-kicks record-switch
 record-kicks: netlist
-	@record=runs/$$(date +%F)_record_kicks; mkdir -p $$record; \
+	@record=runs/$$(date +%F)_record_kicks$(RECORD_SUFFIX); mkdir -p $$record; \
 	one="$(MODEL_FIT)"; \
 	two="$(PYTHON) model/records.py kicks $(MODEL_RUN) build/records/kicks --count 10000 --seed 1 --jobs $(JOBS)"; \
 	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
@@ -127,7 +131,7 @@ record-kicks: netlist
 	exit $${PIPESTATUS[0]}
 
 record-switch: netlist
-	@record=runs/$$(date +%F)_record_switch; mkdir -p $$record; \
+	@record=runs/$$(date +%F)_record_switch$(RECORD_SUFFIX); mkdir -p $$record; \
 	one="$(MODEL_FIT)"; \
 	two="signoff sim signoff/records/blaref.toml mode_switch_through --at part=1,2,3,4 --corner $(MODEL_CORNER) -j 4 --out build/records/switch_tran"; \
 	three="signoff sim signoff/blaref.toml top_lp --corner $(MODEL_CORNER) --out build/records/top_lp"; \
@@ -148,7 +152,7 @@ LOAD_CORNERS ?= $(RECORD_CORNERS)
 LOAD_EXTRA := 0p,10p,20p
 .PHONY: load-range
 load-range: netlist
-	@record=runs/$$(date +%F)_load_range; mkdir -p $$record; \
+	@record=runs/$$(date +%F)_load_range$(RECORD_SUFFIX); mkdir -p $$record; \
 	command="signoff sim signoff/blaref.toml top_fast kick_small --at extra_load=$(LOAD_EXTRA) --corner $(LOAD_CORNERS) -j $(JOBS) --out build/load_range"; \
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
 	$$command 2>&1 | tee $$record/output.txt; status=$${PIPESTATUS[0]}; \
@@ -178,7 +182,7 @@ load-range: netlist
 FOLD_SAMPLES ?= 10
 .PHONY: fold-mismatch
 fold-mismatch: netlist
-	@record=runs/$$(date +%F)_fold_mismatch; mkdir -p $$record; rm -rf build/fold_mismatch; \
+	@record=runs/$$(date +%F)_fold_mismatch$(RECORD_SUFFIX); mkdir -p $$record; rm -rf build/fold_mismatch; \
 	one="signoff sim signoff/blaref.toml mode_switch --at part=1,2 --corner tt --samples $(FOLD_SAMPLES) -j $(JOBS) --out build/fold_mismatch/switch"; \
 	two="signoff sim signoff/records/blaref.toml supply_step --corner tt --samples $(FOLD_SAMPLES) -j $(JOBS) --out build/fold_mismatch/step"; \
 	{ echo "$$one"; echo "$$two"; echo "at commit $$(git describe --always --dirty)"; } >$$record/command.txt; \
@@ -196,7 +200,7 @@ fold-mismatch: netlist
 .PHONY: curves datasheet
 CURVE_BENCHES := top_fast top_lp stab tc noise psrr startup mode_switch
 curves: netlist
-	@record=runs/$$(date +%F)_curves; mkdir -p $$record; \
+	@record=runs/$$(date +%F)_curves$(RECORD_SUFFIX); mkdir -p $$record; \
 	one="signoff sim signoff/blaref.toml $(CURVE_BENCHES) --corner tt --samples 0 -j 3 --out build/curves/benches"; \
 	two="signoff sim signoff/blaref.toml trim --corner tt --samples 0 --at trim_sweep=1 -j 3 --out build/curves/trim"; \
 	three="signoff sim signoff/records/blaref.toml mode_switch_through --at part=3,4 --corner tt --samples 0 -j 3 --out build/curves/through"; \
@@ -216,7 +220,7 @@ datasheet:
 # 32-code sweep with the rows' mismatch samples and records it under runs/.
 TRIM_CORNER ?= tt
 trim-sweep: netlist
-	@folder=runs/$$(date +%Y-%m-%d)_trim_sweep_$(TRIM_CORNER); mkdir -p $$folder; \
+	@folder=runs/$$(date +%Y-%m-%d)_trim_sweep_$(TRIM_CORNER)$(RECORD_SUFFIX); mkdir -p $$folder; \
 	command="signoff sim signoff/blaref.toml trim --corner $(TRIM_CORNER) --at trim_sweep=1 -j $(JOBS) --out build/trim_sweep"; \
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$folder/command.txt; \
 	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \
@@ -231,7 +235,7 @@ trim-sweep: netlist
 # after the record is written.
 TRIM_SAMPLES ?= 200
 trim-200: netlist
-	@folder=runs/$$(date +%F)_trim_200; mkdir -p $$folder; \
+	@folder=runs/$$(date +%F)_trim_200$(RECORD_SUFFIX); mkdir -p $$folder; \
 	command="signoff sim signoff/blaref.toml trim --corner tt --samples $(TRIM_SAMPLES) -j $(JOBS) --out build/trim_200"; \
 	{ echo "$$command"; echo "at commit $$(git describe --always --dirty)"; } >$$folder/command.txt; \
 	$$command 2>&1 | tee $$folder/output.txt; status=$${PIPESTATUS[0]}; \

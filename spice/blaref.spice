@@ -15,14 +15,18 @@ xls_trim2 vdd dvdd vss trim[2] t[2] tb[2] lvlshift
 xls_trim1 vdd dvdd vss trim[1] t[1] tb[1] lvlshift
 xls_trim0 vdd dvdd vss trim[0] t[0] tb[0] lvlshift
 
-* bandgap and scaling to 1.000 V
+* bandgap
 xbg vdd vss vbg vpz vpp bandgap
-xsc vdd vss vpz t[4] t[3] t[2] t[1] t[0] tb[4] tb[3] tb[2] tb[1] tb[0] vset scaling
 
 * buffer with its bias
 xbias vdd vss vpp fast fastb vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg biasgen
 xbuf vdd vss vset inn out vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg fastb v1 c1 x c2
 + buffer
+
+* scaling to 1.000 V, listed last: the kit draws mismatch in the order the
+* instances are expanded, so a change to this cell's devices leaves the
+* other cells' draws as they were
+xsc vdd vss vpz t[4] t[3] t[2] t[1] t[0] tb[4] tb[3] tb[2] tb[1] tb[0] vset scaling
 .ends blaref_open
 
 .subckt blaref vdd vss dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref
