@@ -18,6 +18,8 @@ KICKS = {"top_fast": (0.5e-6, 100e-9, 75e-9, 20), "top_lp": (2e-6, 1e-6, 750e-9,
 LOOPS = ["follower", "miller", "tcfc"]
 MODES = {"fast": "fast mode", "lp": "low-power mode"}
 RAMPS = ["1u", "100u"]
+# trim codes of the start-up curve, as the startup rows run them
+START_CODES = {0: "00000", 16: "10000", 15: "01111", 29: "11101"}
 PARTS = {1: "part 1: kicks from 1 us after speed rises", 2: "part 2: kicks from 10 us after speed falls",
          3: "part 3: kicks through the rise", 4: "part 4: kicks through the fall"}
 FIGURES = {1: "switch_fast_ns", 2: "switch_lp_ns", 3: "through_settle_ns", 4: "through_down_settle_ns"}
@@ -124,6 +126,18 @@ def noise(path):
     if np.any(density <= 0):
         raise CurveError(f"{path}: a noise density is not positive")
     return freq, density * 1e9
+
+
+def settling(time, vref, start, window=20e-6):
+    """us after start, and vref in mV from its final value, the mean over the
+    last window of the record, as the startup bench takes it."""
+    if time[-1] - window <= start:
+        raise CurveError(f"the record ends {(time[-1] - start) * 1e6:.3g} us after the start, "
+                         f"within the {window * 1e6:.3g} us window")
+    tail = time >= time[-1] - window
+    final = np.trapezoid(vref[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    after = time >= start
+    return (time[after] - start) * 1e6, (vref[after] - final) * 1e3
 
 
 def switch_edge(time, speed):
@@ -236,17 +250,30 @@ def plot_all(run, doc):
     axes.legend()
     save(plt, figure, doc, "trim.png", run)
 
-    figure, panels = plt.subplots(1, 2, figsize=(6.4, 4.0))
-    for axes, ramp in zip(panels, RAMPS):
+    figure, panels = plt.subplots(2, 2, figsize=(6.4, 5.6))
+    for column, ramp in enumerate(RAMPS):
         folder = bench_folder(run, "startup", f"tt_tramp_{ramp}", "t_ready_us")
         time, (vref, vdd) = read_table(folder / "startup.txt", 2)
+        axes = panels[0, column]
         axes.plot(time * 1e6, vdd, color="C1", label="vdd")
         axes.plot(time * 1e6, vref, color="C0", label="vref")
         axes.set_xlim(0, 3 * float(ramp.rstrip("u")) + 20)
         axes.set_xlabel("time (us)")
-        axes.set_title(f"{ramp.rstrip('u')} us ramp")
-    panels[0].set_ylabel("V")
-    panels[0].legend(loc="center right")
+        axes.set_title(f"{ramp.rstrip('u')} us ramp, code 00000")
+        axes = panels[1, column]
+        for index, (code, bits) in enumerate(START_CODES.items()):
+            name = f"tt_tramp_{ramp}" if code == 0 else f"tt_tramp_{ramp}_trimcode_{code}*"
+            time, (vref, vdd) = read_table(bench_folder(run, "startup", name, "t_ready_us") / "startup.txt", 2)
+            us, mv = settling(time, vref, float(ramp.rstrip("u")) * 1e-6)
+            axes.plot(us, mv, color=f"C{index}", label=bits)
+        axes.axhspan(-1, 1, color="C2", alpha=0.2)
+        axes.set_xlim(0, 200)
+        axes.set_ylim(-5, 5)
+        axes.set_xlabel("time after the ramp (us)")
+    panels[0, 0].set_ylabel("V")
+    panels[0, 0].legend(loc="center right")
+    panels[1, 0].set_ylabel("vref - final (mV)")
+    panels[1, 1].legend(loc="upper right", title="trim code")
     save(plt, figure, doc, "startup.png", run)
 
     figure, panels = plt.subplots(2, 2, figsize=(6.4, 4.8))

@@ -483,7 +483,7 @@ class StateCheck(unittest.TestCase):
     FIGURES = {
         "top_fast": ["settle_ns", "idd_ma"], "top_lp": ["settle_ns", "idd_ma"],
         "stab": ["pm_fast_deg", "pm_lp_deg", "loop_pm_min_deg", "loop_gm_min_db"],
-        "bgstab": ["pm_deg"], "vref": ["vref_v"],
+        "bgstab": ["pm_deg"], "dacstab": ["pm_deg", "gm_db"], "vref": ["vref_v"],
         "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
         "psrr": ["psrr_10k_db", "psrr_10m_db", "psrr_lp_10m_db"], "startup": ["t_ready_us", "vce_max_v"],
         "trim_edge": ["t_ready_us"],
@@ -564,7 +564,7 @@ class StateCheck(unittest.TestCase):
         garbled = OUT / "fake_no_core_net.spice"
         OUT.mkdir(parents=True, exist_ok=True)
         garbled.write_text(text)
-        for name in ["top_fast", "vref", "stab", "trim", "bgstab"]:
+        for name in ["top_fast", "vref", "stab", "trim", "bgstab", "dacstab"]:
             with self.subTest(bench=name):
                 _, fig = bench(name, "garbled", swap=str(garbled.relative_to(ROOT)))
                 for figure in self.FIGURES[name]:

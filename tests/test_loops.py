@@ -114,6 +114,29 @@ class Margins(unittest.TestCase):
         self.assertAlmostEqual(fig["pm_deg"], 90, delta=0.5)
 
 
+class DacLoop(unittest.TestCase):
+    # the stand-in's line loop: gain fake_kd with three poles at 1 MHz
+
+    def check(self, k):
+        phase_margins, gain_margins = crossings(k, [("low", 1e6)] * 3)
+        _, fig = bench("dacstab", f"gain_{k}", fake_kd=k)
+        self.assertAlmostEqual(fig["pm_deg"], phase_margins[0], delta=0.5)
+        self.assertAlmostEqual(fig["gm_db"], gain_margins[0], delta=0.15)
+        self.assertEqual(fig["worst_code"], 0)
+
+    def test_gain_of_two(self):
+        self.check(2)
+
+    def test_gain_of_four(self):
+        self.check(4)
+
+    def test_dead_reference(self):
+        output, fig = bench("dacstab", "dead", fake_vset=0, fake_vbg=0, fake_ve=0)
+        self.assertNotIn("pm_deg", fig)
+        self.assertNotIn("gm_db", fig)
+        self.assertIn("state check failed", output)
+
+
 class StabLoops(unittest.TestCase):
     # the stand-in follower of 0.5 mS on 22.03 pF with two poles at 7.5 MHz,
     # a Miller loop of gain fake_km and a TCFC loop of gain fake_kt, each with

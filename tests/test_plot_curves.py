@@ -123,6 +123,29 @@ class Readers(unittest.TestCase):
             plot_curves.switch_edge(np.arange(4.0), np.full(4, 1.2))
 
 
+    def test_settling_known_answer(self):
+        # 10 mV decaying with 20 us from the ramp's end at 1 us, onto 0.96 V
+        time = np.linspace(0, 251e-6, 25101)
+        vref = 0.96 + 10e-3 * np.exp(-(time - 1e-6) / 20e-6) * (time >= 1e-6)
+        us, mv = plot_curves.settling(time, vref, 1e-6)
+        self.assertAlmostEqual(us[0], 0, places=6)
+        self.assertAlmostEqual(np.interp(40, us, mv), 10 * np.exp(-2), delta=0.01)
+        self.assertAlmostEqual(mv[-1], 0, delta=0.01)
+
+    def test_settling_final_is_the_tail(self):
+        # a step of 2 mV late in the record moves the whole trace by it
+        time = np.linspace(0, 100e-6, 10001)
+        vref = 1.0 + 2e-3 * (time >= 70e-6)
+        us, mv = plot_curves.settling(time, vref, 0)
+        self.assertAlmostEqual(mv[0], -2, delta=1e-6)
+        self.assertAlmostEqual(mv[-1], 0, delta=1e-6)
+
+    def test_settling_record_too_short(self):
+        time = np.linspace(0, 15e-6, 101)
+        with self.assertRaises(plot_curves.CurveError):
+            plot_curves.settling(time, np.ones_like(time), 1e-6)
+
+
 class Runs(unittest.TestCase):
 
     def setUp(self):

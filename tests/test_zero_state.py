@@ -11,7 +11,7 @@ OUT = ROOT / "build/tests"
 BENCHES = {
     "top_fast": ["settle_ns", "idd_ma"], "top_lp": ["settle_ns", "idd_ma"],
     "stab": ["pm_fast_deg", "pm_lp_deg", "loop_pm_min_deg", "loop_gm_min_db"],
-    "bgstab": ["pm_deg"], "vref": ["vref_v"],
+    "bgstab": ["pm_deg"], "dacstab": ["pm_deg", "gm_db"], "vref": ["vref_v"],
     "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
     "psrr": ["psrr_10k_db", "psrr_10m_db"], "startup": ["t_ready_us", "vce_max_v"],
     "mode_switch": ["switch_fast_ns", "switch_lp_ns"],

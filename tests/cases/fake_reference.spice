@@ -9,13 +9,14 @@
 * at fake_ton. Until fake_trim_on it reads code 00000 whatever the trim
 * shifters say, as a late trim DAC does. Two poles at fake_pf in the
 * follower's input and three-pole inner loops (gain fake_km from v1 back to
-* c1, fake_kt from x back to c2, poles at fake_pi) give every loop known
-* margins; at 1e15 Hz a pole is out of every sweep.
+* c1, fake_kt from x back to c2, fake_kd around the trim DAC's line loop,
+* poles at fake_pi) give every loop known margins; at 1e15 Hz a pole is out
+* of every sweep.
 .param fake_gm=2m fake_gm_first=2m fake_tfirst=0 fake_gs=0 fake_tslow=112n
 .param fake_vset=1.0 fake_step=2.5m fake_bow=0 fake_shift=0 fake_e16_fast=0 fake_e16_low=0
 .param fake_vbg=1.1 fake_ve=0.099 fake_psr=1m fake_rn=1 fake_ton=0 fake_trim_on=0 fake_tc=0 fake_vce=0.7
 .param fake_a0=1000 fake_p1=1k fake_p2=1meg
-.param fake_pf=1e15 fake_km=4 fake_kt=2 fake_pi=1meg
+.param fake_pf=1e15 fake_km=4 fake_kt=2 fake_pi=1meg fake_kd=2
 
 .subckt fake_shifter vdd dvdd vss a y yb
 by y vss v='v(vdd)*(v(a) > 0.5*v(dvdd) ? 1 : 0)'
@@ -54,6 +55,12 @@ c3 p3 vss {1/(6.283185307*1k*fake_pi)}
 bout out vss v=v(p3)
 .ends fake_three_poles
 
+* trim DAC line loop behind the same 0 V probe names as the real cell
+.subckt fake_scaling vss
+vdloop pds pdg 0
+xline pdg pds vss fake_three_poles k={fake_kd}
+.ends fake_scaling
+
 .subckt blaref_open vdd vss dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] out inn
 + c1 v1 c2 x
 xls_speed vdd dvdd vss speed fast fastb fake_shifter
@@ -82,6 +89,7 @@ rv1 v1 vss 1meg
 xmiller v1 c1 vss fake_three_poles k={fake_km}
 rx x vss 1meg
 xtcfc x c2 vss fake_three_poles k={fake_kt}
+xsc vss fake_scaling
 .ends blaref_open
 
 .subckt blaref vdd vss dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref
