@@ -30,7 +30,7 @@ devices, as separate instances:
      - I_P = 5.0 uA, PTAT
 
 Both lines are part of the bandgap loop, so the other blocks keep their load
-on each under 4 pF (scaling puts 0.75 pF on vpz, biasgen 0.1 pF on vpp).
+on each under 4 pF (scaling puts about 0.8 pF on vpz, biasgen 0.1 pF on vpp).
 The buffer's bias nets come from biasgen and are named for the devices they
 bias: vbp_tail, vbn_sink, vbn_casc, vbp_casc, vbp_tcfc and vbp_cg.
 
@@ -62,14 +62,39 @@ Scaling stage and trim
 Four Z units drive 40 uA into R_out = 25.0 kOhm of rppd, so vset =
 4 I_Z R_out. Their 0.42 V of degeneration divides their own threshold
 mismatch down before it reaches vset. The trim DAC is two's complement at
-2.5 mV per LSB (0.1 uA, I_Z/100): bits 0 to 3 steer PMOS units into vset,
+2.5 mV per LSB (0.1 uA, I_Z/100): bits 0 to 3 switch PMOS units into vset,
 and the sign bit sinks 16 units out of it through a degenerated NMOS
-mirror sized for the -1 to 0 step. At code 00000 no DAC current flows at
-all, and idle clamps hold the DAC's internal gates at the rails. A small
-PMOS (MHOLD) ties the drain of every element that is switched off to vdd,
-so no node of the DAC is left between two off devices. Four
-5.0 pF cap_cmim plates on vset hold it against the kickback of the
-buffer's input pair.
+mirror sized for the -1 to 0 step. At code 00000 no DAC current reaches
+vset. Four 5.0 pF cap_cmim plates on vset hold it against the kickback of
+the buffer's input pair.
+
+Every line of the DAC is biased at every code, so a code that arrives with
+the supply up (dvdd returning, or a tester's first write) only moves
+switches. Each element is steered rather than switched off: into vset when
+its bit is set, and otherwise onto vref through MPARK. The buffer holds vref
+within millivolts of vset, so the element's drain hardly moves when its bit
+changes and dumps no charge into vset. The sign mirror is always fed by its
+16 units, and its sink MSS draws from vset for negative codes and from vref
+otherwise. At code 00000 no DAC current reaches vset, and the microamps
+that the DAC moves on vref are nothing to the buffer's output stage. The
+DAC draws 10.7 uA at every code (MR's 2.5 uA, the line's 1.0 uA, MF's
+2.5 uA, the 31 elements' 3.1 uA and the sign sink's 1.6 uA), so the stage
+draws 50.7 uA, 0.7 uA over its share of the supply budget in the plan.
+
+The PMOS line vpd carries the gates of 41 units of 3u x 240u, about
+100 pF. A unit at 0.1 uA has 0.25 uS of gm against 2.4 pF, so the line
+cannot be fast on its own: as a plain diode fed with 1 uA it slewed for
+about 100 us after power-up and then settled with a time constant near
+40 us. Instead, MPD senses the line's current against MNO's 1.0 uA at
+pds, and the follower MF drives vpd from pds. MF pulls the line down with
+whatever current it takes, and the loop settles at its own crossover near
+10 kHz. The crossover has to stay below the right-half-plane zero of the
+long units (their drain charge follows the gate, gm over Cdg near 50 kHz),
+which is what CL0 and CL1 (40 pF on pds together) are for. The pair also
+divides vdd as it ramps, so pds starts close to its final value and vpd
+comes to the line from above, where MF is strong. MF has its well on its
+source, which keeps pds above MNO's saturation at 3.0 V. The loop's
+margins are held by dacstab, at the probe Vdloop.
 
 Buffer and bias generator
 -------------------------
@@ -454,9 +479,21 @@ starts from zero supply and takes none.
        least current in MN5A and MN5B from the drop on (no row; ``make
        records`` and ``make fold-mismatch``)
    * - startup
-     - vdd ramps from zero over 1 us or 100 us with a 50 ns maximum step;
-       the time after the ramp until vref stays within 1 mV of its final
-       value, and the largest npn collector-emitter voltage
+     - vdd ramps from zero over 1 us or 100 us with a 50 ns maximum step,
+       with the trim code on the pins from the start (00000 for the locked
+       rows, 10000, 01111 and 11101 for startup_trimmed); the time after
+       the ramp until vref stays within 1 mV of its final value, and the
+       largest npn collector-emitter voltage. A vref still moving by more
+       than 0.5 mV over the last 20 us gets the whole window (250 us)
+   * - trim_edge
+     - a trim code arrives with vdd up, either with dvdd's return (part 1:
+       dvdd, speed and the trim pins rise together) or at the pins alone
+       (part 2: from 00000 with dvdd up); the time after the edge until
+       vref stays within 1 mV of its final value, as startup takes it
+   * - dacstab
+     - loop gain of the trim DAC's line loop at its probe Vdloop, whole
+       reference attached, at codes 00000, 01111 and 10000; the least
+       phase and gain margin
    * - lvlshift
      - one level shifter with vdd ramping while dvdd is absent, dvdd lost
        with a 1 latched, and toggling at 1 MHz

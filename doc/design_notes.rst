@@ -69,14 +69,15 @@ DAC noise
 Floating DAC gates at code 0
   At code 00000 the DAC's internal gate lines were left at leakage-defined
   voltages. The operating point inside .noise failed and fell back to a
-  transient operating point, which gave a false 2.06 uVrms. Idle clamps now
-  hold both lines at their rails whenever no bit is set.
+  transient operating point, which gave a false 2.06 uVrms. Idle clamps
+  held both lines at their rails whenever no bit was set, until the lines
+  came to be biased at every code (below).
 
 Series clamps stalled the operating point
   The first clamps were series stacks of t and tb switches. The node between
   two off devices floated, and the operating point stalled at codes with two
   or more bits set, leaving vset at its DAC-off value. A ratioed NOR (a weak
-  PMOS and parallel NMOS) replaced the stacks.
+  PMOS and parallel NMOS) replaced the stacks, and went with the clamps.
 
 Floating DAC drains at code 0
   At code 00000 every element's unit and its switch are both off, so the
@@ -84,13 +85,24 @@ Floating DAC drains at code 0
   point of the whole reference failed Newton, gmin and source stepping, and
   ngspice fell back to its transient operating point, which left the drains
   between 1.5 and 2.9 V. MHOLD, a 1u x 1u PMOS from each drain to vdd gated
-  by t[k], now holds an idle element's drain at vdd and is off while the
-  element is on. The psrr operating point at ss_cold then converged by gmin
-  stepping, in a third of the time.
+  by t[k], held an idle element's drain at vdd while the element was off.
+  The psrr operating point at ss_cold then converged by gmin stepping, in a
+  third of the time. Once the lines stayed biased at every code, an element
+  parked at vdd dumped its drain charge into vset when switched in (about
+  0.8 pF a unit at 2.3 V), and ngspice stopped on a time step too small at
+  some code changes. Off elements now park on vref (MPARK).
 
 Sign element dominated the -1 to 0 step
   Without degeneration the 16-LSB sink set the -1 to 0 step with about
   0.08 mV of sigma. 0.3 V of rppd degeneration brought it to about 0.05 mV.
+
+Start-up with a code set
+  With the idle clamps, vpd sat at vdd after every power-up and every code
+  00000, and only MNO's 1 uA pulled the line's 100 pF down, so vref took
+  130 to 250 us to come within 1 mV at codes other than 00000 (startup at
+  tt and ss_hot). The line is now driven by the follower MF inside the loop
+  of MPD and MNO, and every line is biased at every code (design,
+  "Scaling stage and trim").
 
 Level shifter
 -------------

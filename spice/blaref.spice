@@ -26,7 +26,7 @@ xbuf vdd vss vset inn out vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg fa
 * scaling to 1.000 V, listed last: the kit draws mismatch in the order the
 * instances are expanded, so a change to this cell's devices leaves the
 * other cells' draws as they were
-xsc vdd vss vpz t[4] t[3] t[2] t[1] t[0] tb[4] tb[3] tb[2] tb[1] tb[0] vset scaling
+xsc vdd vss vpz t[4] t[3] t[2] t[1] t[0] tb[4] tb[3] tb[2] tb[1] tb[0] vset out scaling
 .ends blaref_open
 
 .subckt blaref vdd vss dvdd speed trim[4] trim[3] trim[2] trim[1] trim[0] vref

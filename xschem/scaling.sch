@@ -23,6 +23,7 @@ C {devices/ipin.sym} 100 180 0 0 {name=p3 lab=vpz}
 C {devices/ipin.sym} 100 210 0 0 {name=p4 lab=t[4:0]}
 C {devices/ipin.sym} 100 240 0 0 {name=p5 lab=tb[4:0]}
 C {devices/opin.sym} 100 270 0 0 {name=p6 lab=vset}
+C {devices/iopin.sym} 100 300 0 0 {name=p7 lab=vref}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RZ[3:0]
 w=1u
 l=160u
@@ -366,21 +367,22 @@ N 4320 1050 4320 1080 {lab=vset}
 C {devices/lab_pin.sym} 4320 1080 0 1 {name=l85 lab=vset}
 C {devices/lab_pin.sym} 4320 1020 0 1 {name=l86 lab=vss}
 T {switches and logic are 1u x 0.5u, their drop stays below 1 mV} 4450 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4300 1180 0 0 {name=MHOLD[3:0]
-l=1u
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1180 0 0 {name=MPARK[3:0]
+l=0.5u
 w=1u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X}
-N 4320 1210 4320 1240 {lab=dp[3:0]}
-C {devices/lab_pin.sym} 4320 1240 0 1 {name=l87 lab=dp[3:0]}
-C {devices/lab_pin.sym} 4280 1180 0 0 {name=l88 lab=t[3:0]}
-N 4320 1150 4320 1120 {lab=vdd}
-C {devices/lab_pin.sym} 4320 1120 0 1 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 4320 1180 0 1 {name=l90 lab=vdd}
-T {MHOLD ties the drain of an element that is switched off to vdd,
-so it carries no current and no drain floats at code 00000} 4450 1150 0 0 0.2 0.2 {}
+N 4320 1150 4320 1120 {lab=dp[3:0]}
+C {devices/lab_pin.sym} 4320 1120 0 1 {name=l87 lab=dp[3:0]}
+C {devices/lab_pin.sym} 4280 1180 0 0 {name=l88 lab=tb[3:0]}
+N 4320 1210 4320 1240 {lab=vref}
+C {devices/lab_pin.sym} 4320 1240 0 1 {name=l89 lab=vref}
+C {devices/lab_pin.sym} 4320 1180 0 1 {name=l90 lab=vss}
+T {an element switched off parks its current on vref,
+which the buffer holds within millivolts of vset,
+so a code change barely moves the drains} 4450 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1440 0 0 {name=MSD
 l=200u
 w=20u
@@ -445,7 +447,7 @@ C {devices/lab_pin.sym} 4280 1840 0 0 {name=l104 lab=t[4]}
 N 4320 1870 4320 1900 {lab=vset}
 C {devices/lab_pin.sym} 4320 1900 0 1 {name=l105 lab=vset}
 C {devices/lab_pin.sym} 4320 1840 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5220 1840 0 0 {name=MDUMP
+C {sg13g2_pr/sg13_hv_nmos.sym} 5220 1840 0 0 {name=MPARK4
 l=0.5u
 w=1u
 ng=1
@@ -455,11 +457,11 @@ spiceprefix=X}
 N 5240 1810 5240 1780 {lab=sink}
 C {devices/lab_pin.sym} 5240 1780 0 1 {name=l107 lab=sink}
 C {devices/lab_pin.sym} 5200 1840 0 0 {name=l108 lab=tb[4]}
-N 5240 1870 5240 1900 {lab=vdd}
-C {devices/lab_pin.sym} 5240 1900 0 1 {name=l109 lab=vdd}
+N 5240 1870 5240 1900 {lab=vref}
+C {devices/lab_pin.sym} 5240 1900 0 1 {name=l109 lab=vref}
 C {devices/lab_pin.sym} 5240 1840 0 1 {name=l110 lab=vss}
 T {the sink is steered, not switched off:
-to vset for negative codes, to vdd otherwise} 5370 1810 0 0 0.2 0.2 {}
+from vset for negative codes, from vref otherwise} 5370 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1980 0 0 {name=CW5
 model=cparasitic
 C=10f

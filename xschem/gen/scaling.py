@@ -10,6 +10,7 @@ sheet = Schematic("scaling",
 sheet.iopin("vdd", "vss")
 sheet.ipin("vpz", "t[4:0]", "tb[4:0]")
 sheet.opin("vset")
+sheet.iopin("vref")
 
 # groups, column by column
 copies = sheet.group("Z-unit copies")
@@ -93,9 +94,10 @@ elements.pmos("MP16", "vns", "vpd", "vdd", "vdd", "3u", "240u", count=16,
               note="always on into the sign mirror, so it is ready at every code")
 elements.nmos("MSW", "dp[3:0]", "t[3:0]", "vset", "vss", "1u", "0.5u", count=4,
               note="switches and logic are 1u x 0.5u, their drop stays below 1 mV")
-elements.pmos("MHOLD", "dp[3:0]", "t[3:0]", "vdd", "vdd", "1u", "1u", count=4,
-              note="MHOLD ties the drain of an element that is switched off to vdd,\n"
-                   "so it carries no current and no drain floats at code 00000")
+elements.nmos("MPARK", "dp[3:0]", "tb[3:0]", "vref", "vss", "1u", "0.5u", count=4,
+              note="an element switched off parks its current on vref,\n"
+                   "which the buffer holds within millivolts of vset,\n"
+                   "so a code change barely moves the drains")
 
 sign.nmos("MSD", "vns", "vns", "ssd", "vss", "20u", "200u")
 sign.nmos("MSS", "sink", "vns", "sss", "vss", "20u", "200u", beside=True,
@@ -107,9 +109,9 @@ sign.rppd("RSD", "ssd", "vss", "2u", "1440u")
 sign.rppd("RSS", "sss", "vss", "2u", "1440u",
           note="2u x 1440u, the same 187 kOhm at four times the area")
 sign.nmos("MSW4", "sink", "t[4]", "vset", "vss", "1u", "0.5u")
-sign.nmos("MDUMP", "sink", "tb[4]", "vdd", "vss", "1u", "0.5u", beside=True,
+sign.nmos("MPARK4", "sink", "tb[4]", "vref", "vss", "1u", "0.5u", beside=True,
           note="the sink is steered, not switched off:\n"
-               "to vset for negative codes, to vdd otherwise")
+               "from vset for negative codes, from vref otherwise")
 sign.cpara("CW5", "vns", "10f", note="estimated wire load")
 
 if __name__ == "__main__":
