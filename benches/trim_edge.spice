@@ -68,6 +68,22 @@ meas tran vref_span pp v(vref) from=$&tf0 to=$&tstop
 let outside = abs(v(vref) - vfinal) gt 1m
 let tlast = vecmax(outside*time)
 
+* excursion outside the span from vref before the edge to its final value
+let tb0 = tedge - 2u
+let vbefore = -1e30
+let vhigh = -1e30
+let vlow = 1e30
+meas tran vbefore avg v(vref) from=$&tb0 to=$&tedge
+meas tran vhigh max v(vref) from=$&tedge to=$&tstop
+meas tran vlow min v(vref) from=$&tedge to=$&tstop
+let span_found = (vbefore gt -1e29) & (vhigh gt -1e29) & (vlow lt 1e29)
+let top = vbefore*(vbefore ge vfinal) + vfinal*(vfinal gt vbefore)
+let bottom = vbefore*(vbefore le vfinal) + vfinal*(vfinal lt vbefore)
+let reach = vector(3)
+let reach[1] = vhigh - top
+let reach[2] = bottom - vlow
+let excursion_mv = vecmax(reach)*1e3
+
 * The shifters are judged from 1 us after the edge, once the pins and the
 * latches have switched. Before it part 1 has its pins at 0 with dvdd, and
 * no shifter can be judged against them.
@@ -90,6 +106,11 @@ if known_part & state_ok & settled
   let ready[1] = (tlast - tedge)*1e6
   let t_ready_us = vecmax(ready)
   print t_ready_us
+  if span_found
+    print excursion_mv
+  else
+    echo "no excursion: vref before the edge or its extremes were not measured"
+  end
 end
 
 * as in startup, a vref still moving at the end gets the whole window

@@ -471,6 +471,25 @@ class TrimEdge(unittest.TestCase):
                 self.assertGreater(window, 200)
                 self.assertIn("not settled: vref still moves", output)
 
+    def test_excursion_below_a_falling_step(self):
+        # code 10000 takes vref 40 mV down; a 6 mV dip 20 us later lies below it
+        _, fig = bench("trim_edge", "dip_after_fall", part=2, trimcode=16,
+                       fake_glitch="-6m", fake_glitch_at="{tedge+20u}")
+        self.assertAlmostEqual(fig["excursion_mv"], 6, delta=0.1)
+
+    def test_excursion_above_a_rising_step(self):
+        # code 01111 takes vref 37.5 mV up; a 3 mV peak lies above it
+        _, fig = bench("trim_edge", "peak_after_rise", part=2, trimcode=15,
+                       fake_glitch="3m", fake_glitch_at="{tedge+20u}")
+        self.assertAlmostEqual(fig["excursion_mv"], 3, delta=0.1)
+
+    def test_excursion_inside_the_step(self):
+        # a 6 mV peak after a 40 mV fall stays between the two values
+        _, fig = bench("trim_edge", "peak_after_fall", part=2, trimcode=16,
+                       fake_glitch="6m", fake_glitch_at="{tedge+20u}")
+        self.assertGreaterEqual(fig["excursion_mv"], 0)
+        self.assertLess(fig["excursion_mv"], 0.05)
+
     def test_unknown_part(self):
         output, fig = bench("trim_edge", "part_3", part=3, trimcode=16)
         self.assertEqual(fig, {})
@@ -486,7 +505,7 @@ class StateCheck(unittest.TestCase):
         "bgstab": ["pm_deg"], "dacstab": ["pm_deg", "gm_db"], "vref": ["vref_v"],
         "trim": ["err_mv", "window_mv"], "tc": ["tc_ppm"], "noise": ["vn_uvrms"],
         "psrr": ["psrr_10k_db", "psrr_10m_db", "psrr_lp_10m_db"], "startup": ["t_ready_us", "vce_max_v"],
-        "trim_edge": ["t_ready_us"],
+        "trim_edge": ["t_ready_us", "excursion_mv"],
         "mode_switch": ["switch_fast_ns", "switch_lp_ns"],
         "supply_step": ["step_fast_mv", "step_fast_recover_ns", "step_lp_mv"],
         "kick_small": ["fast_ratio", "lp_ratio", "overshoot_ratio"],

@@ -259,8 +259,8 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 890 0 0 {name=l55 lab=pds}
 C {devices/lab_pin.sym} 2700 950 0 0 {name=l56 lab=vss}
-T {13.5 pF each, the loop's dominant pole:
-15 kHz at 60 deg, below the units' own
+T {23 pF with CL1's 17 pF, the loop's dominant pole:
+10 kHz at 68 deg or more, below the units' own
 right-half-plane zero near 50 kHz} 2850 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3620 920 0 0 {name=CL1
 model=cap_cmim
@@ -270,8 +270,8 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 890 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 3620 950 0 0 {name=l58 lab=pds}
-T {the pair starts pds near its final value
-as vdd ramps, so vpd comes from above} 3770 890 0 0 0.2 0.2 {}
+T {the pair divides vdd as it ramps, so pds starts
+near its final value and vpd comes from above} 3770 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 1040 0 0 {name=CW4
 model=cparasitic
 C=20f

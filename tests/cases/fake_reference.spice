@@ -7,7 +7,8 @@
 * steps per positive code squared), moves with vdd by fake_psr and with
 * temperature by fake_tc (per C), carries the noise of fake_rn and turns on
 * at fake_ton. Until fake_trim_on it reads code 00000 whatever the trim
-* shifters say, as a late trim DAC does. Two poles at fake_pf in the
+* shifters say, as a late trim DAC does. fake_glitch adds a 1 us step of that
+* size to vset at fake_glitch_at. Two poles at fake_pf in the
 * follower's input and three-pole inner loops (gain fake_km from v1 back to
 * c1, fake_kt from x back to c2, fake_kd around the trim DAC's line loop,
 * poles at fake_pi) give every loop known margins; at 1e15 Hz a pole is out
@@ -15,6 +16,7 @@
 .param fake_gm=2m fake_gm_first=2m fake_tfirst=0 fake_gs=0 fake_tslow=112n
 .param fake_vset=1.0 fake_step=2.5m fake_bow=0 fake_shift=0 fake_e16_fast=0 fake_e16_low=0
 .param fake_vbg=1.1 fake_ve=0.099 fake_psr=1m fake_rn=1 fake_ton=0 fake_trim_on=0 fake_tc=0 fake_vce=0.7
+.param fake_glitch=0 fake_glitch_at=1
 .param fake_a0=1000 fake_p1=1k fake_p2=1meg
 .param fake_pf=1e15 fake_km=4 fake_kt=2 fake_pi=1meg fake_kd=2
 
@@ -70,7 +72,7 @@ xls_trim2 vdd dvdd vss trim[2] t[2] tb[2] fake_shifter
 xls_trim1 vdd dvdd vss trim[1] t[1] tb[1] fake_shifter
 xls_trim0 vdd dvdd vss trim[0] t[0] tb[0] fake_shifter
 xbg vdd vss vbg vpz vpp fake_bandgap
-bset vsrc vss v='(fake_ton > 0 ? (time >= fake_ton ? 1 : 0) : 1)*(fake_vset + (time >= fake_trim_on ? 1 : 0)*(fake_step*((v(t[0]) + 2*v(t[1]) + 4*v(t[2]) + 8*v(t[3]) - 16*v(t[4]))/v(vdd)) + fake_bow*fake_step*(v(t[4]) > 0.5*v(vdd) ? 0 : ((v(t[0]) + 2*v(t[1]) + 4*v(t[2]) + 8*v(t[3]))/v(vdd))**2) - (v(t[4])/v(vdd))*(v(fast)/v(vdd)*fake_e16_fast + (1 - v(fast)/v(vdd))*fake_e16_low)) + (1 - v(fast)/v(vdd))*fake_shift + fake_psr*(v(vdd) - 3.3))*(1 + fake_tc*(temper - 27))'
+bset vsrc vss v='(fake_ton > 0 ? (time >= fake_ton ? 1 : 0) : 1)*(fake_vset + (time >= fake_trim_on ? 1 : 0)*(fake_step*((v(t[0]) + 2*v(t[1]) + 4*v(t[2]) + 8*v(t[3]) - 16*v(t[4]))/v(vdd)) + fake_bow*fake_step*(v(t[4]) > 0.5*v(vdd) ? 0 : ((v(t[0]) + 2*v(t[1]) + 4*v(t[2]) + 8*v(t[3]))/v(vdd))**2) - (v(t[4])/v(vdd))*(v(fast)/v(vdd)*fake_e16_fast + (1 - v(fast)/v(vdd))*fake_e16_low)) + (1 - v(fast)/v(vdd))*fake_shift + fake_psr*(v(vdd) - 3.3))*(1 + fake_tc*(temper - 27)) + fake_glitch*(time >= fake_glitch_at ? 1 : 0)*(time < fake_glitch_at + 1u ? 1 : 0)'
 rnoise vsrc vset {fake_rn}
 bsense s0 vss v=v(inn)
 rsense1 s0 s1 1k

@@ -73,12 +73,12 @@ loop.pmos("MFB", "vpd", "vpz", "sfb", "vdd", "5u", "4u",
           note="2.5 uA through MF, as MR")
 loop.rppd("RFB", "vdd", "sfb", "1u", "640u")
 loop.cmim("CL0", "pds", "vss", "124e-6", "124e-6",
-          note="13.5 pF each, the loop's dominant pole:\n"
-               "15 kHz at 60 deg, below the units' own\n"
+          note="23 pF with CL1's 17 pF, the loop's dominant pole:\n"
+               "10 kHz at 68 deg or more, below the units' own\n"
                "right-half-plane zero near 50 kHz")
 loop.cmim("CL1", "vdd", "pds", "107e-6", "107e-6", beside=True,
-          note="the pair starts pds near its final value\n"
-               "as vdd ramps, so vpd comes from above")
+          note="the pair divides vdd as it ramps, so pds starts\n"
+               "near its final value and vpd comes from above")
 loop.cpara("CW4", "vpd", "20f", note="estimated wire load")
 loop.cpara("CW6", "pds", "10f", note="estimated wire load", beside=True)
 loop.text("MPD senses the line's current against MNO's 1.0 uA at pds, and MF drives vpd from it.\n"
