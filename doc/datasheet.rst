@@ -109,7 +109,7 @@ conversion clock must therefore be filtered before it reaches blaref.
 Typical curves
 --------------
 
-Every curve comes from the curves run recorded in runs/2026-12-26_curves
+Every curve comes from the curves run recorded in runs/2026-12-26_curves_dac_loop
 (``make curves``, which simulates into build/curves), at tt with no
 mismatch. The buffer is its extracted layout and every other cell its
 schematic.
@@ -117,69 +117,73 @@ schematic.
 .. figure:: kick_fast.png
 
    The last of 20 kicks in fast mode, vref against its value before the
-   first kick, with the 1 mV band (top_fast, runs/2026-12-26_curves;
+   first kick, with the 1 mV band (top_fast, runs/2026-12-26_curves_dac_loop;
    extracted buffer, other cells schematic).
 
 .. figure:: kick_lp.png
 
-   The last of 12 kicks in low-power mode (top_lp, runs/2026-12-26_curves;
+   The last of 12 kicks in low-power mode (top_lp, runs/2026-12-26_curves_dac_loop;
    extracted buffer, other cells schematic).
 
 .. figure:: loop_gain_fast.png
 
    Loop gain of the follower (broken between out and inn, 22 pF), the
    Miller loop (at Cm1's plate) and the TCFC loop (at Cm2's plate), each
-   broken with the others closed, fast mode (stab, runs/2026-12-26_curves;
+   broken with the others closed, fast mode (stab, runs/2026-12-26_curves_dac_loop;
    extracted buffer, other cells schematic). The inner loops have no gain at
    DC, so their phase starts at +90 deg, and the margin at each 0 dB
    crossing is the distance from +180 or -180 deg.
 
 .. figure:: loop_gain_lp.png
 
-   The same loops in low-power mode (stab, runs/2026-12-26_curves;
+   The same loops in low-power mode (stab, runs/2026-12-26_curves_dac_loop;
    extracted buffer, other cells schematic).
 
 .. figure:: vref_temperature.png
 
    Untrimmed vref from -40 to 85 C in fast mode, 6.0 ppm/C by the box
-   method (tc, runs/2026-12-26_curves; extracted buffer, other cells
+   method (tc, runs/2026-12-26_curves_dac_loop; extracted buffer, other cells
    schematic).
 
 .. figure:: noise.png
 
    Output noise density from .noise with the sampling switch held closed,
    fast mode, 13.3 uVrms from 10 Hz to 20 kHz (noise,
-   runs/2026-12-26_curves; extracted buffer, other cells schematic). ngspice
+   runs/2026-12-26_curves_dac_loop; extracted buffer, other cells schematic). ngspice
    has no periodic noise analysis, so this is an estimate.
 
 .. figure:: psrr.png
 
-   Supply rejection in both modes (psrr, runs/2026-12-26_curves; extracted
+   Supply rejection in both modes (psrr, runs/2026-12-26_curves_dac_loop; extracted
    buffer, other cells schematic).
 
 .. figure:: trim.png
 
    vref at each of the 32 trim codes in both modes, with no mismatch. The
    steps are 2.49 to 2.50 mV, and the two modes differ by 0.003 mV (trim
-   with trim_sweep=1, runs/2026-12-26_curves; extracted buffer, other cells
+   with trim_sweep=1, runs/2026-12-26_curves_dac_loop; extracted buffer, other cells
    schematic).
 
 .. figure:: startup.png
 
    Start-up with a 1 us and a 100 us supply ramp, fast mode (startup,
-   runs/2026-12-26_curves; extracted buffer, other cells schematic). Until
-   the reference is up, vref rises with vdd. It peaks at 3.30 V, the
-   supply, 2.3 us into the run with the 1 us ramp and at 1.58 V at 48 us
-   with the 100 us ramp, then is within 1 mV of its final value 3.1 us
-   after the 1 us ramp ends. No row bounds vref during start-up, and an
-   ADC input that cannot take vdd must be held off until then.
+   runs/2026-12-26_curves_dac_loop; extracted buffer, other cells
+   schematic). Top, at code 00000: until the reference is up, vref rises
+   with vdd. It peaks at 3.30 V, the supply, 2.3 us into the run with the
+   1 us ramp and at 1.58 V at 48 us with the 100 us ramp. No row bounds
+   vref during start-up, and an ADC input that cannot take vdd must be held
+   off until then. Bottom: vref against its final value after the ramp,
+   with the trim code on the pins from the start. vref is within 1 mV
+   3.1 us after the 1 us ramp at code 00000 and 48.8 to 57.6 us after it
+   at codes 10000, 01111 and 11101, and 0 us and 32.0 to 41.1 us after the
+   100 us ramp.
 
 .. figure:: mode_switch.png
 
    The speed pin changing with conversions running (red line: the pin's
    edge). Parts 1 and 2 start the kicks 1 us after a rise and 10 us after a
    fall; parts 3 and 4 run them through the edge (mode_switch and
-   mode_switch_through, runs/2026-12-26_curves; extracted buffer, other
+   mode_switch_through, runs/2026-12-26_curves_dac_loop; extracted buffer, other
    cells schematic). In parts 1 and 2 the edge alone lifts vref by up to
    139 mV on the rise and drops it by up to 44 mV on the fall. When the
    kicks start, vref is 0.76 mV above its value before the rise and within

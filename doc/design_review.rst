@@ -534,7 +534,7 @@ vref, mismatch in the transients and every kick of the settling benches.
      - The DAC's units sized for the kit's width error. The window's spread
        is the buffer's offset shift between modes, so this alone does not
        reach 2.8 mV.
-     - ``make trim-200`` (200 samples at tt, runs/): worst 2.863 mV, five
+     - ``make trim-200`` (200 samples at tt, runs/): worst 2.991 mV, twelve
        samples above 2.8 mV, in signoff/pending; row trim_window.
    * - R25
      - The settling benches judge the first kick and the last eight only.
@@ -546,6 +546,12 @@ vref, mismatch in the transients and every kick of the settling benches.
      - Rows fast_settle, lp_settle, switch_fast and switch_lp; tests
        Settling and Model; doc/wiring.txt (written by scripts/wiring.py
        from the extracted netlist).
+   * - T1
+     - With a trim code set, vref settled 130 to 250 us after power-up or
+       dvdd's return.
+     - high
+     - A follower loop drives the DAC's line, biased at every code.
+     - Rows startup_trimmed, trim_edge, dac_pm, dac_gm.
 
 Review of the buffer repair plan
 --------------------------------
