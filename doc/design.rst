@@ -71,7 +71,9 @@ the buffer's input pair.
 Every line of the DAC is biased at every code, so a code that arrives with
 the supply up (dvdd returning, or a tester's first write) only moves
 switches. Each element is steered rather than switched off: into vset when
-its bit is set, and otherwise onto vref through MPARK. The buffer holds vref
+its bit is set, and otherwise onto vref through MPARK, a switch with an
+NMOS and a PMOS half so that the drain follows vref even while vref runs
+up near vdd at power-up. The buffer holds vref
 within millivolts of vset, so the element's drain hardly moves when its bit
 changes and dumps no charge into vset. The sign mirror is always fed by its
 16 units, and its sink MSS draws from vset for negative codes and from vref

@@ -90,7 +90,11 @@ Floating DAC drains at code 0
   third of the time. Once the lines stayed biased at every code, an element
   parked at vdd dumped its drain charge into vset when switched in (about
   0.8 pF a unit at 2.3 V), and ngspice stopped on a time step too small at
-  some code changes. Off elements now park on vref (MPARK).
+  some code changes. Off elements now park on vref (MPARK). With NMOS
+  switches alone the parked drains floated while vref ran up near vdd at
+  power-up, and startup at ss_hot with the 1 us ramp stopped on a time step
+  too small at 3.16 us, where vref falls back. The switches have PMOS halves
+  now (MPARKP), and the drains carry their estimated wire loads.
 
 Sign element dominated the -1 to 0 step
   Without degeneration the 16-LSB sink set the -1 to 0 step with about

@@ -12,8 +12,8 @@ xls_trim2 vdd dvdd vss trim[2] t[2] tb[2] lvlshift
 xls_trim1 vdd dvdd vss trim[1] t[1] tb[1] lvlshift
 xls_trim0 vdd dvdd vss trim[0] t[0] tb[0] lvlshift
 xbg vdd vss vbg vpz vpp bandgap
-xsc vdd vss vpz t[4] t[3] t[2] t[1] t[0] tb[4] tb[3] tb[2] tb[1] tb[0] vset scaling
 xbias vdd vss vpp fast fastb vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg biasgen
 xbuf vdd vssbuf vset out out vbp_tail vbn_sink vbn_casc vbp_casc vbp_tcfc vbp_cg fastb v1 v1 x x
 + buffer
+xsc vdd vss vpz t[4] t[3] t[2] t[1] t[0] tb[4] tb[3] tb[2] tb[1] tb[0] vset out scaling
 .ends blaref_sense

@@ -16,7 +16,7 @@ T {MPD senses the line's current against MNO's 1.0 uA at pds, and MF drives vpd 
 vpd is pulled down on MF's current, so the line settles with the loop instead
 of slewing its 100 pF on 1 uA, and every line is biased at every code.} 2600 1100 0 0 0.2 0.2 {}
 T {trim elements} 4200 100 0 0 0.3 0.3 {}
-T {sign element, -16 LSB} 4200 1320 0 0 0.3 0.3 {}
+T {sign element, -16 LSB} 4200 1440 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 100 120 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 100 150 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 100 180 0 0 {name=p3 lab=vpz}
@@ -383,37 +383,62 @@ C {devices/lab_pin.sym} 4320 1180 0 1 {name=l90 lab=vss}
 T {an element switched off parks its current on vref,
 which the buffer holds within millivolts of vset,
 so a code change barely moves the drains} 4450 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1440 0 0 {name=MSD
+C {sg13g2_pr/cap_cpara.sym} 4300 1320 0 0 {name=CW7
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 4300 1290 0 0 {name=l91 lab=dp[0]}
+C {devices/lab_pin.sym} 4300 1350 0 0 {name=l92 lab=vss}
+T {estimated wire loads} 4450 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4920 1320 0 0 {name=CW8
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 4920 1290 0 0 {name=l93 lab=dp[1]}
+C {devices/lab_pin.sym} 4920 1350 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5280 1320 0 0 {name=CW9
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 5280 1290 0 0 {name=l95 lab=dp[2]}
+C {devices/lab_pin.sym} 5280 1350 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5640 1320 0 0 {name=CW10
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 5640 1290 0 0 {name=l97 lab=dp[3]}
+C {devices/lab_pin.sym} 5640 1350 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1560 0 0 {name=MSD
 l=200u
 w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 4320 1410 4320 1380 {lab=vns}
-C {devices/lab_pin.sym} 4320 1380 0 1 {name=l91 lab=vns}
-C {devices/lab_pin.sym} 4280 1440 0 0 {name=l92 lab=vns}
-N 4320 1470 4320 1500 {lab=ssd}
-C {devices/lab_pin.sym} 4320 1500 0 1 {name=l93 lab=ssd}
-C {devices/lab_pin.sym} 4320 1440 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5220 1440 0 0 {name=MSS
+N 4320 1530 4320 1500 {lab=vns}
+C {devices/lab_pin.sym} 4320 1500 0 1 {name=l99 lab=vns}
+C {devices/lab_pin.sym} 4280 1560 0 0 {name=l100 lab=vns}
+N 4320 1590 4320 1620 {lab=ssd}
+C {devices/lab_pin.sym} 4320 1620 0 1 {name=l101 lab=ssd}
+C {devices/lab_pin.sym} 4320 1560 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5220 1560 0 0 {name=MSS
 l=200u
 w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 5240 1410 5240 1380 {lab=sink}
-C {devices/lab_pin.sym} 5240 1380 0 1 {name=l95 lab=sink}
-C {devices/lab_pin.sym} 5200 1440 0 0 {name=l96 lab=vns}
-N 5240 1470 5240 1500 {lab=sss}
-C {devices/lab_pin.sym} 5240 1500 0 1 {name=l97 lab=sss}
-C {devices/lab_pin.sym} 5240 1440 0 1 {name=l98 lab=vss}
+N 5240 1530 5240 1500 {lab=sink}
+C {devices/lab_pin.sym} 5240 1500 0 1 {name=l103 lab=sink}
+C {devices/lab_pin.sym} 5200 1560 0 0 {name=l104 lab=vns}
+N 5240 1590 5240 1620 {lab=sss}
+C {devices/lab_pin.sym} 5240 1620 0 1 {name=l105 lab=sss}
+C {devices/lab_pin.sym} 5240 1560 0 1 {name=l106 lab=vss}
 T {1:1 sink of MP16, sized for the -1 to 0 step where all bits toggle
 4000 um2 each, and 0.3 V across 187 kOhm of rppd divides dVt by about two
 four times the area of 10u x 100u halves the sink's ratio error,
-which set most of the step's 0.05 mV spread} 5370 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4300 1580 0 0 {name=RSD
+which set most of the step's 0.05 mV spread} 5370 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4300 1700 0 0 {name=RSD
 w=2u
 l=1440u
 model=rppd
@@ -421,9 +446,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 4300 1550 0 0 {name=l99 lab=ssd}
-C {devices/lab_pin.sym} 4300 1610 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/rppd.sym} 4300 1700 0 0 {name=RSS
+C {devices/lab_pin.sym} 4300 1670 0 0 {name=l107 lab=ssd}
+C {devices/lab_pin.sym} 4300 1730 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/rppd.sym} 4300 1820 0 0 {name=RSS
 w=2u
 l=1440u
 model=rppd
@@ -431,41 +456,75 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 4300 1670 0 0 {name=l101 lab=sss}
-C {devices/lab_pin.sym} 4300 1730 0 0 {name=l102 lab=vss}
-T {2u x 1440u, the same 187 kOhm at four times the area} 4450 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1840 0 0 {name=MSW4
+C {devices/lab_pin.sym} 4300 1790 0 0 {name=l109 lab=sss}
+C {devices/lab_pin.sym} 4300 1850 0 0 {name=l110 lab=vss}
+T {2u x 1440u, the same 187 kOhm at four times the area} 4450 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 1960 0 0 {name=MSW4
 l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 4320 1810 4320 1780 {lab=sink}
-C {devices/lab_pin.sym} 4320 1780 0 1 {name=l103 lab=sink}
-C {devices/lab_pin.sym} 4280 1840 0 0 {name=l104 lab=t[4]}
-N 4320 1870 4320 1900 {lab=vset}
-C {devices/lab_pin.sym} 4320 1900 0 1 {name=l105 lab=vset}
-C {devices/lab_pin.sym} 4320 1840 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5220 1840 0 0 {name=MPARK4
+N 4320 1930 4320 1900 {lab=sink}
+C {devices/lab_pin.sym} 4320 1900 0 1 {name=l111 lab=sink}
+C {devices/lab_pin.sym} 4280 1960 0 0 {name=l112 lab=t[4]}
+N 4320 1990 4320 2020 {lab=vset}
+C {devices/lab_pin.sym} 4320 2020 0 1 {name=l113 lab=vset}
+C {devices/lab_pin.sym} 4320 1960 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5220 1960 0 0 {name=MPARK4
 l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-N 5240 1810 5240 1780 {lab=sink}
-C {devices/lab_pin.sym} 5240 1780 0 1 {name=l107 lab=sink}
-C {devices/lab_pin.sym} 5200 1840 0 0 {name=l108 lab=tb[4]}
-N 5240 1870 5240 1900 {lab=vref}
-C {devices/lab_pin.sym} 5240 1900 0 1 {name=l109 lab=vref}
-C {devices/lab_pin.sym} 5240 1840 0 1 {name=l110 lab=vss}
+N 5240 1930 5240 1900 {lab=sink}
+C {devices/lab_pin.sym} 5240 1900 0 1 {name=l115 lab=sink}
+C {devices/lab_pin.sym} 5200 1960 0 0 {name=l116 lab=tb[4]}
+N 5240 1990 5240 2020 {lab=vref}
+C {devices/lab_pin.sym} 5240 2020 0 1 {name=l117 lab=vref}
+C {devices/lab_pin.sym} 5240 1960 0 1 {name=l118 lab=vss}
 T {the sink is steered, not switched off:
-from vset for negative codes, from vref otherwise} 5370 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4300 1980 0 0 {name=CW5
+from vset for negative codes, from vref otherwise} 5370 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4300 2100 0 0 {name=CW5
 model=cparasitic
 C=10f
 spiceprefix=X}
-C {devices/lab_pin.sym} 4300 1950 0 0 {name=l111 lab=vns}
-C {devices/lab_pin.sym} 4300 2010 0 0 {name=l112 lab=vss}
-T {estimated wire load} 4450 1950 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4300 2070 0 0 {name=l119 lab=vns}
+C {devices/lab_pin.sym} 4300 2130 0 0 {name=l120 lab=vss}
+T {estimated wire loads} 4450 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5220 2100 0 0 {name=CW11
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 2070 0 0 {name=l121 lab=sink}
+C {devices/lab_pin.sym} 5220 2130 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 2240 0 0 {name=MPARKP[3:0]
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 4320 2270 4320 2300 {lab=dp[3:0]}
+C {devices/lab_pin.sym} 4320 2300 0 1 {name=l123 lab=dp[3:0]}
+C {devices/lab_pin.sym} 4280 2240 0 0 {name=l124 lab=t[3:0]}
+N 4320 2210 4320 2180 {lab=vref}
+C {devices/lab_pin.sym} 4320 2180 0 1 {name=l125 lab=vref}
+C {devices/lab_pin.sym} 4320 2240 0 1 {name=l126 lab=vdd}
+T {PMOS halves of the parking switches: while vdd ramps vref
+runs up near vdd, and the NMOS alone would let the drains float} 4450 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5220 2240 0 0 {name=MPARKP4
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+N 5240 2270 5240 2300 {lab=sink}
+C {devices/lab_pin.sym} 5240 2300 0 1 {name=l127 lab=sink}
+C {devices/lab_pin.sym} 5200 2240 0 0 {name=l128 lab=t[4]}
+N 5240 2210 5240 2180 {lab=vref}
+C {devices/lab_pin.sym} 5240 2180 0 1 {name=l129 lab=vref}
+C {devices/lab_pin.sym} 5240 2240 0 1 {name=l130 lab=vdd}

@@ -98,6 +98,10 @@ elements.nmos("MPARK", "dp[3:0]", "tb[3:0]", "vref", "vss", "1u", "0.5u", count=
               note="an element switched off parks its current on vref,\n"
                    "which the buffer holds within millivolts of vset,\n"
                    "so a code change barely moves the drains")
+elements.cpara("CW7", "dp[0]", "20f", note="estimated wire loads")
+elements.cpara("CW8", "dp[1]", "20f", beside=True)
+elements.cpara("CW9", "dp[2]", "20f", beside=True)
+elements.cpara("CW10", "dp[3]", "20f", beside=True)
 
 sign.nmos("MSD", "vns", "vns", "ssd", "vss", "20u", "200u")
 sign.nmos("MSS", "sink", "vns", "sss", "vss", "20u", "200u", beside=True,
@@ -112,7 +116,12 @@ sign.nmos("MSW4", "sink", "t[4]", "vset", "vss", "1u", "0.5u")
 sign.nmos("MPARK4", "sink", "tb[4]", "vref", "vss", "1u", "0.5u", beside=True,
           note="the sink is steered, not switched off:\n"
                "from vset for negative codes, from vref otherwise")
-sign.cpara("CW5", "vns", "10f", note="estimated wire load")
+sign.cpara("CW5", "vns", "10f", note="estimated wire loads")
+sign.cpara("CW11", "sink", "20f", beside=True)
+sign.pmos("MPARKP", "dp[3:0]", "t[3:0]", "vref", "vdd", "1u", "0.5u", count=4,
+          note="PMOS halves of the parking switches: while vdd ramps vref\n"
+               "runs up near vdd, and the NMOS alone would let the drains float")
+sign.pmos("MPARKP4", "sink", "t[4]", "vref", "vdd", "1u", "0.5u", beside=True)
 
 if __name__ == "__main__":
     main(sheet)
