@@ -28,24 +28,29 @@ let const.state_now = state_ok
 let const.v27 = v(vref)
 let const.ve_nom = ve_nominal
 
-* the sweep is checked point by point: vref and vbg in their windows, the
-* core's PTAT current within 50 to 150% of nominal scaled by T/300 K, and
-* the level shifters against their pins
-dc temp -40 85 5
-wrdata tc.txt v(vref)
-let tk = "temp-sweep" + 273.15
-let bad = (v(vref) lt 0.97) | (v(vref) gt 1.03) | (v(xref.xcore.vbg) lt 1.0) | (v(xref.xcore.vbg) gt 1.2)
-let ptat = v(xref.xcore.xbg.ve)*300.15/tk
-let bad = bad | (ptat lt 0.5*ve_nom) | (ptat gt 1.5*ve_nom)
-let st_window = 1
+* a reference that is not running at 27 C is not swept at all
+if state_now
+  * the sweep is checked point by point: vref and vbg in their windows, the
+  * core's PTAT current within 50 to 150% of nominal scaled by T/300 K, and
+  * the level shifters against their pins
+  dc temp -40 85 5
+  wrdata tc.txt v(vref)
+  let tk = "temp-sweep" + 273.15
+  let bad = (v(vref) lt 0.97) | (v(vref) gt 1.03) | (v(xref.xcore.vbg) lt 1.0) | (v(xref.xcore.vbg) gt 1.2)
+  let ptat = v(xref.xcore.xbg.ve)*300.15/tk
+  let bad = bad | (ptat lt 0.5*ve_nom) | (ptat gt 1.5*ve_nom)
+  let st_window = 1
 .include $ROOT/benches/shifters.inc
-if state_now & shifters_ok & (vecmax(bad) eq 0) & (length(tk) eq 26)
-  let tc_ppm = (vecmax(v(vref)) - vecmin(v(vref)))/(v27*125)*1e6
-  let vref_min_v = vecmin(v(vref))
-  let vref_max_v = vecmax(v(vref))
-  print tc_ppm vref_min_v vref_max_v
+  if state_now & shifters_ok & (vecmax(bad) eq 0) & (length(tk) eq 26)
+    let tc_ppm = (vecmax(v(vref)) - vecmin(v(vref)))/(v27*125)*1e6
+    let vref_min_v = vecmin(v(vref))
+    let vref_max_v = vecmax(v(vref))
+    print tc_ppm vref_min_v vref_max_v
+  else
+    echo "no figures: state check failed in the temperature sweep"
+  end
 else
-  echo "no figures: state check failed in the temperature sweep"
+  echo "no figures: state check failed at 27 C"
 end
 .endc
 .end
