@@ -57,7 +57,9 @@ let const.signed = v(signed_code)
 let const.known_part = (abs(v(part_flag) - 1) lt 0.1) | (abs(v(part_flag) - 2) lt 0.1)
 save v(vref) v(xref.xcore.vbg) v(xref.xcore.xbg.ve)
 save v(dvdd) v(vdd) speed trim[4] trim[3] trim[2] trim[1] trim[0] xref.xcore.fast xref.xcore.fastb xref.xcore.t[4] xref.xcore.t[3] xref.xcore.t[2] xref.xcore.t[1] xref.xcore.t[0] xref.xcore.tb[4] xref.xcore.tb[3] xref.xcore.tb[2] xref.xcore.tb[1] xref.xcore.tb[0]
-tran 10n $&tstop 0 50n
+* Nothing moves fast after the edge, so the steps may grow to 250 ns: the
+* time to 1 mV is read to within one step, against a bound of 200 us.
+tran 10n $&tstop 0 250n
 
 * final value from the last 20 us, then the last time outside 1 mV of it
 let tf0 = tstop - 20u
