@@ -91,6 +91,16 @@ after the speed pin rises or 10 us after it falls (rows switch_fast and
 switch_lp). Conversions that run straight through an edge are simulated too
 (``make records``, and the mode-switch curve below), but no row holds them.
 
+A trim code may be on the pins from power-up, and may arrive later with the
+supply up, when dvdd returns or when a tester writes it. vref is within
+1 mV of its final value at most 81.5 us after a 1 us or 100 us supply ramp
+with codes 10000, 01111 and 11101 on the pins (startup_trimmed, ss_hot the
+slowest corner), and at most 2.3 us after a code arrives with vdd up
+(trim_edge). A code change at the pins moves vref by at most 0.66 mV beyond
+the step between its two values (trim_edge_excursion). When dvdd returns,
+the speed pin rises with it, and that edge moves vref as any speed edge does
+(mode-switch curve below).
+
 Electrical characteristics
 --------------------------
 

@@ -33,33 +33,56 @@ and every figure below comes from the whole reference with the buffer's
 extracted layout (capacitance only, its parallel fingers joined) and every
 other cell as a schematic, except the model's rows, which come from the
 real-number model fitted at each corner. They are from the sign-off run of
-CI on a clean clone, recorded in runs/2026-12-26_buffer_repair/signoff
+CI on a clean clone, recorded in runs/2026-12-26_trim_dac/signoff
 (table.md, values.csv, and each run's figures in figures.txt). It ended
 `SIGNOFF PASS`: every row met at every corner, and the start-up fault, the
 Cm1 fault and the Cm2 fault caught. The datasheet (doc/datasheet.rst) holds
-every row at every corner. The figure in brackets is the drawn buffer's
-before the ring was damped and the fold repaired
-(runs/2026-12-26_model/signoff). `make test` repeats both sign-off runs;
-only a last line `SIGNOFF PASS` is a sign-off.
+every row at every corner. The figure in brackets is the run before the
+trim DAC's repair (runs/2026-12-26_buffer_repair/signoff, and for the rows
+with a trim code runs/2026-12-26_startup_codes_before); 250 us means that
+vref was still moving at the end of the run. `make test` repeats both
+sign-off runs; only a last line `SIGNOFF PASS` is a sign-off.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| fast_settle, settling to 1 mV, fast mode (ns) | <= 60 | 33.4 (18.1) | 39.1 (20.6) | 42.5 (18.5) | 26.4 (17.7) | 28.3 (16.6) |
-| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 165 (107) | 197 (136) | 208 (119) | 132 (100) | 139 (89) |
-| pm_fast, phase margin with 22 pF (deg) | >= 45 | 62.7 (68.3) | 61.3 (67.4) | 62.3 (68.2) | 62.4 (67.9) | 63.4 (68.7) |
-| pm_lp (deg) | >= 45 | 61.9 (67.4) | 60.5 (66.1) | 61.2 (66.7) | 62.7 (68.1) | 63.4 (68.7) |
-| loop_pm, own: worst loop, both modes (deg) | >= 45 | 61.9 (53.0) | 60.5 (55.4) | 61.2 (56.3) | 62.4 (49.2) | 63.4 (49.9) |
-| loop_gm, own: worst loop, both modes (dB) | >= 10 | 17.9 (16.0) | 18.1 (16.6) | 18.5 (16.9) | 17.0 (14.7) | 17.4 (14.9) |
-| kick_overshoot, own: small kick's overshoot over its dip, worse mode | <= 0.25 | 0.201 | 0.195 | 0.197 | 0.228 | 0.225 |
+| fast_settle, settling to 1 mV, fast mode (ns) | <= 60 | 33.4 | 39.3 | 42.5 | 26.4 | 28.4 |
+| lp_settle, settling to 1 mV, low-power mode (ns) | <= 600 | 165 | 198 | 209 | 132 | 139 |
+| pm_fast, phase margin with 22 pF (deg) | >= 45 | 62.6 | 61.3 | 62.3 | 62.4 | 63.4 |
+| pm_lp (deg) | >= 45 | 61.9 | 60.5 | 61.1 | 62.7 | 63.3 |
+| loop_pm, own: worst loop, both modes (deg) | >= 45 | 61.9 | 60.5 | 61.1 | 62.4 | 63.3 |
+| loop_gm, own: worst loop, both modes (dB) | >= 10 | 17.9 | 18.1 | 18.4 | 16.9 | 17.4 |
+| kick_overshoot, own: small kick's overshoot over its dip, worse mode | <= 0.25 | 0.201 | 0.193 | 0.196 | 0.228 | 0.225 |
 | sink_tail, own: weaker sink over the tail | >= 1.3 | 1.361 | 1.361 | 1.361 | 1.362 | 1.361 |
-| switch_fast, own: kicks from 1 us after speed rises (ns) | <= 60 | 37.6 (18.2) | 43.0 (21.0) | 57.6 (18.5) | 27.7 (17.8) | 33.4 (16.5) |
-| switch_lp, own: kicks from 10 us after speed falls (ns) | <= 600 | 165 (108) | 197 (137) | 210 (119) | 132 (99) | 138 (89) |
-| bg_pm, bandgap loop (deg) | >= 45 | 76.0 | 76.8 | 77.5 | 74.1 | 74.8 |
-| idd_fast (mA) | <= 1.1 | 0.802 (0.804) | | | | |
-| idd_lp (mA) | <= 0.3 | 0.212 (0.208) | | | | |
+| switch_fast, own: kicks from 1 us after speed rises (ns) | <= 60 | 37.8 | 43.0 | 57.6 | 27.7 | 33.4 |
+| switch_lp, own: kicks from 10 us after speed falls (ns) | <= 600 | 165 | 198 | 210 | 131 | 139 |
+| bg_pm, bandgap loop (deg) | >= 45 | 76.1 | 76.9 | 77.5 | 74.1 | 74.9 |
+| dac_pm, own: trim DAC's line loop (deg) | >= 45 | 71.7 | 74.2 | 73.6 | 69.4 | 68.7 |
+| dac_gm, own: the same loop (dB) | >= 10 | 13.9 | 15.0 | 15.2 | 12.6 | 12.7 |
+| startup, code 00000, worse ramp (us) | <= 200 | 3.1 (3.1) | 4.2 (4.2) | 4.8 (4.8) | 2.9 (2.9) | 2.9 (2.9) |
+| startup_trimmed, own: codes 10000, 01111, 11101, worst (us) | <= 200 | 57.7 (250) | 73.9 (250) | 81.5 (250) | 44.2 (199.7) | 61.0 (250) |
+| trim_edge, own: code arriving with vdd up, worst (us) | <= 200 | 1.7 (250) | 2.1 (250) | 2.3 (250) | 1.3 (199.9) | 1.5 (250) |
+| trim_edge_excursion, own: code change at the pins (mV) | <= 5 | 0.47 | 0.38 | 0.28 | 0.66 | 0.57 |
+| idd_fast (mA) | <= 1.1 | 0.811 (0.802) | | | | |
+| idd_lp (mA) | <= 0.3 | 0.221 (0.212) | | | | |
 | vref_untrimmed at 27 C (V) | 0.98 to 1.02 | 0.9996 | 1.0064 | 1.0064 | 0.9954 | 0.9954 |
-| model_agree, model against transistors on fast settling (%) | <= 15 | 6.6 (3.1) | 14.1 (7.1) | 4.2 (2.2) | 10.2 (0.2) | 4.1 (4.9) |
-| model_settle, own: the model's fast settling (ns) | <= 60 | 35.6 (17.5) | 44.6 (22.1) | 44.2 (18.1) | 29.1 (17.7) | 29.5 (15.8) |
+| model_agree, model against transistors on fast settling (%) | <= 15 | 6.6 | 13.5 | 4.2 | 10.0 | 3.7 |
+| model_settle, own: the model's fast settling (ns) | <= 60 | 35.6 | 44.6 | 44.2 | 29.1 | 29.4 |
+
+A trimmed part powers up with its code on the pins, and a code can also
+arrive with the supply up, when dvdd returns (the level shifters read 00000
+while it is absent) or when a tester writes it. The trim DAC's PMOS line
+used to start from vdd in every such case and slew on 1 uA, so vref came
+within 1 mV only 108 to 250 us after the ramp at codes 10000, 01111 and
+11101, and 159 to 250 us after the edge when the code arrived later
+(runs/2026-12-26_startup_codes_before, design notes "Start-up with a code
+set"). A follower loop now drives the line, and every line of the DAC is
+biased at every code (design, "Scaling stage and trim"). startup_trimmed
+and trim_edge hold both cases at the startup row's 200 us, and the start-up
+curve in the datasheet shows vref approaching its final value at each code.
+A code change at the pins moves vref by less than 1 mV beyond the step
+itself. Where dvdd returns, the speed pin rises with it, and that edge lifts
+vref by 65 to 184 mV over the corners for about a microsecond, as any rise
+of the speed pin does (the datasheet's mode-switch curve); no row bounds it yet.
 
 Every kick of top_fast, top_lp and mode_switch is judged now, not the first
 and the last eight. Fast settling is about twice what it was: the snubber
@@ -92,14 +115,16 @@ and no space beside a wide line is below 0.8 um (layout/rules.py,
 rules.txt). CQ sits beside the input pair and both inputs are routed
 alike, so inp carries 96.8 fF of wiring and inn 93.7 fF (doc/wiring.txt).
 
-At tt: vref_sigma 1.85 mV over 40 samples, vref_trimmed within -1.09 to
-+1.27 mV and trim_window at most 2.81 mV (tt, ss_cold and ff_hot, ten
-samples each), tc 6.0 ppm/C (5.6 to 18.6 ppm/C over 20 samples), noise
-13.3 uVrms, startup within 4.8 us of the ramp's end, npn_vce at most
-0.69 V. Supply rejection at 10 MHz in fast mode stays far from the own
-stretch row's 20 dB (-0.6 to 1.7 dB over the corners, 1.1 to 3.9 dB
-before the snubber), with three recorded attempts in
-runs/2026-12-25_psrr_attempts and the reason in the design notes ("Supply
+At tt: vref_sigma 1.86 mV over 40 samples, vref_trimmed within -1.25 to
++1.24 mV and trim_window at most 2.74 mV (tt, ss_cold and ff_hot, ten
+samples each), tc 6.0 ppm/C (5.7 to 19.2 ppm/C over 20 samples), noise
+13.3 uVrms at code 00000, startup within 4.8 us of the ramp's end at code
+00000 and 81.5 us with a code set (ss_hot), npn_vce at most 0.69 V. The
+mismatch rows draw other samples than before, because the scaling stage is
+now expanded last (spice/blaref.spice). Supply rejection at 10 MHz in fast
+mode stays far from the own stretch row's 20 dB (-0.6 to 1.7 dB over the
+corners), with three recorded attempts in runs/2026-12-25_psrr_attempts
+and the reason in the design notes ("Supply
 ripple at the conversion clock"). The planted start-up fault (the
 pull-up's gate on vdd, tests/faults/startup.patch) is caught by the
 startup row.
@@ -112,28 +137,31 @@ at the rise before the repair (design notes, "Fold cascodes cut at the
 rising edge"). Through the 300 mV drop of vdd, which still moves vref by
 about 250 mV (R23), one of them falls to 2.6% to 3.5% of it in every
 sample, short of the 20% asked; that item stays in signoff/pending. Over 200 mismatch samples at tt
-(``make trim-200``, runs/2026-12-26_trim_200, extracted buffer) the trim
-window is 2.617 mV on average with 0.071 mV of sigma and 2.863 mV at worst.
-Five samples lie above the 2.8 mV aimed at, all set by the buffer's offset
-shift between modes, which the smaller tail made larger; the own row's
-3.0 mV holds at every sample, and the item stays in signoff/pending.
+(``make trim-200``, runs/2026-12-26_trim_200_dac_loop, extracted buffer)
+the trim window is 2.636 mV on average with 0.095 mV of sigma and 2.991 mV
+at worst, and twelve samples lie above the 2.8 mV aimed at, all set by the
+buffer's offset shift between modes. The same 200 draws with the DAC
+before its repair give 2.635, 0.095 and 2.994 mV
+(runs/2026-12-26_trim_200_before_same_draws), so the repair leaves the
+window as it was. The own row's 3.0 mV holds at every sample, and the item
+stays in signoff/pending.
 
 The real-number model (model/, doc/design.rst "Real-number model") is
 fitted at every corner by the sign-off bench ``model`` from block
 simulations of the transistors and held to them on fast settling: model
-against transistors 35.6 against 33.4 ns at tt, 44.6 against 39.1 at
-ss_cold, 44.2 against 42.5 at ss_hot, 29.1 against 26.4 at ff_cold and 29.5
-against 28.3 at ff_hot. Its fitted parameters at tt (ss_cold in brackets):
+against transistors 35.6 against 33.4 ns at tt, 44.6 against 39.3 at
+ss_cold, 44.2 against 42.5 at ss_hot, 29.1 against 26.4 at ff_cold and 29.4
+against 28.4 at ff_hot. Its fitted parameters at tt (ss_cold in brackets):
 decap 20.0 pF (22.0), sampling plate 2.01 pF (2.21), vset0 0.99958 V
-(1.00369), trim LSB 2.504 mV (2.510) and sign bit -40.02 mV (-40.19), the
-least damped closed-loop pair with 22 pF at 123.2 MHz, damping 0.62 (107.9
-MHz, 0.60) in fast mode and 28.7 MHz, 0.57 (25.3 MHz, 0.55) in low power,
+(1.00369), trim LSB 2.504 mV (2.510) and sign bit -40.01 mV (-40.17), the
+least damped closed-loop pair with 22 pF at 123.5 MHz, damping 0.62 (108.0
+MHz, 0.60) in fast mode and 28.6 MHz, 0.57 (25.2 MHz, 0.55) in low power,
 against 0.49 and 0.43 before the snubber, output quiescent current 459 uA
-(323) in fast mode and 49 uA (35) in low power, so a slew of 20.2 V/us
-(12.9) and 2.2 V/us (1.4), 10 (10) sections in fast mode, and the bias
+(323) in fast mode and 49 uA (34) in low power, so a slew of 20.1 V/us
+(12.9) and 2.2 V/us (1.4), 9 (10) sections in fast mode, and the bias
 lines 63% of their way 350 ns (385) after the speed pin rises and 260 ns
 (285) after it falls, where the full-sink master gave 190 ns. The model's
-overshoot after the full kick is 9.0 mV against the transistors' 15.7 mV
+overshoot after the full kick is 9.0 mV against the transistors' 15.6 mV
 at tt, because the snubber's diode damps less on a large swing than the
 model's linear fit. The planted fault for the model is Cm1 at a tenth of
 its value (tests/faults/cm1.patch), after which model and transistors ring
@@ -151,26 +179,27 @@ a kick was -64 uV (0.26 LSB of 244 uV), and every kick settled to 1 mV
 within 17.5 ns; ``make record-switch`` (runs/2026-12-26_record_switch)
 held the model to the transistors' mode_switch and top_lp.
 
-CI on a clean clone of c514651 with an empty HOME took 1,212 s on 8 cores
-(runs/2026-12-26_buffer_repair/ci_c514651.txt): the whole-reference rows
-589 s and 75.6 CPU minutes of benches (the longest are the model bench,
-14.5, mode_switch, 12.3, and trim, 10.0), its three faults 480 s, and the
-drawn buffer's own sign-off ended `SIGNOFF PASS` with its layout fault
-caught. Every operating point starts from a generated guess (design notes,
-"Every operating point stepped gmin"), regenerated for this buffer
-(``make nodeset``).
+CI on a clean clone of b7edd40 with an empty HOME took 1,895 s on 8 cores
+(runs/2026-12-26_trim_dac/ci_b7edd40.txt), 95 s over the 30 minutes aimed
+at: the whole-reference rows 1,029 s and 131.2 CPU minutes of benches (the
+longest are startup, 36.4, with its 30 runs at a trim code, the model
+bench, 20.0, and mode_switch, 17.8), its three faults 687 s, and the drawn
+buffer's own sign-off ended `SIGNOFF PASS` with its layout fault caught.
+Every operating point starts from a generated guess (design notes, "Every
+operating point stepped gmin"), regenerated for this circuit (``make
+nodeset``).
 
 The crossings (``make crossings``) and the records of the supply step and
-of kicks through the mode edges (``make records``) were last run on the
-buffer before these repairs (runs/2026-12-25_layout/crossings,
-runs/2026-12-25_records) and have not been run on this one; the supply
-step with mismatch is in runs/2026-12-26_fold_mismatch. Against the drawn
-buffer before the repairs, idd_fast is 0.802 mA at tt against 0.804 mA:
-the half-sink master saves 20.5 uA, and the snubber (8 uA) and the fixed
-cascode line (5 uA) take most of that back; at ff_hot it is 1.048 mA
-(limit 1.1). In the start-up curve with the 1 us ramp vref now reaches the
-supply, 3.30 V, before the reference is up (2.87 V before); no row bounds
-it (doc/datasheet.rst, "Typical curves").
+of kicks through the mode edges (``make records``) were last run before the
+buffer's repairs (runs/2026-12-25_layout/crossings, runs/2026-12-25_records)
+and have not been run on the repaired buffer or trim DAC; the supply step
+with mismatch is in runs/2026-12-26_fold_mismatch, a draw of the buffer's
+devices taken before the scaling stage was expanded last. idd_fast is
+0.811 mA at tt against 0.802 mA before the DAC's repair, which now draws
+10.7 uA at every code (design, "Scaling stage and trim"); at ff_hot top_fast
+draws 1.057 mA (limit 1.1, held at tt). In the start-up curve with the 1 us
+ramp vref reaches the supply, 3.30 V, before the reference is up; no row
+bounds it (doc/datasheet.rst, "Typical curves").
 
 ## Use
 
@@ -191,6 +220,9 @@ it (doc/datasheet.rst, "Typical curves").
 | `make record-switch` | fits the model, runs it through the speed pin going from low power to fast and back with kicks running, beside the transistors' mode_switch and top_lp at the same corner, recorded under runs/ |
 | `make curves` | the datasheet's typical curves: the benches at tt into build/curves, then the plots in doc/ (scripts/plot_curves.py, which installs matplotlib into a venv under build/ if needed), recorded under runs/ |
 | `make datasheet` | the datasheet's table of electrical characteristics, doc/datasheet_table.rst, from a sign-off run recorded under runs/ (`RUN=...`) |
+
+Every target that records under runs/ writes a folder named for the day;
+`RECORD_SUFFIX=_name` keeps a second record of the same day beside the first.
 
 The sign-off tool `signoff` is needed: it is installed on the project's
 machines (`signoff help` describes it), and this project does not contain or
