@@ -41,7 +41,7 @@ if state_now
   let bad = bad | (ptat lt 0.5*ve_nom) | (ptat gt 1.5*ve_nom)
   let st_window = 1
 .include $ROOT/benches/shifters.inc
-  if state_now & shifters_ok & (vecmax(bad) eq 0) & (length(tk) eq 26)
+  if shifters_ok & (vecmax(bad) eq 0) & (length(tk) eq 26)
     let tc_ppm = (vecmax(v(vref)) - vecmin(v(vref)))/(v27*125)*1e6
     let vref_min_v = vecmin(v(vref))
     let vref_max_v = vecmax(v(vref))
