@@ -106,15 +106,17 @@ Electrical characteristics
 
 .. include:: datasheet_table.rst
 
-Stretch rows gate nothing. Two of them are met: supply rejection at 10 kHz
-in fast mode (psrr) and the temperature coefficient under mismatch
-(tc_mismatch). The third, supply rejection at 10 MHz in fast mode
-(psrr_fast_10m), is unmet at -0.6 to 1.7 dB over the corners against the
-20 dB it asks for, and stays on the pending list. Above the buffer's
-crossover Cm1 holds the output PMOS's gate to vref, so supply ripple appears
-between its gate and source and passes to vref nearly undiminished (design
-notes, "Supply ripple at the conversion clock"). Ripple on vdd at the
-conversion clock must therefore be filtered before it reaches blaref. 
+Stretch rows gate nothing. The temperature coefficient under mismatch
+(tc_mismatch) is met. Supply rejection at 10 kHz in fast mode (psrr) is met
+at trim code 00000, where its figures are taken. With a trim code set it
+falls, and it fails the 50 dB at most codes, because the trim DAC's CL0
+returns to vss. Supply rejection at 10 MHz in fast mode (psrr_fast_10m) is
+unmet at -0.6 to 1.7 dB over the corners against the 20 dB it asks for, and
+stays on the pending list. Above the buffer's crossover Cm1 holds the output
+PMOS's gate to vref, so supply ripple appears between its gate and source
+and passes to vref nearly undiminished (design notes, "Supply ripple at the
+conversion clock"). Ripple on vdd at the conversion clock must therefore be
+filtered before it reaches blaref.
 
 Typical curves
 --------------
@@ -164,8 +166,9 @@ schematic.
 
 .. figure:: psrr.png
 
-   Supply rejection in both modes (psrr, runs/2026-12-26_curves_dac_loop; extracted
-   buffer, other cells schematic).
+   Supply rejection in both modes at trim code 00000 (psrr,
+   runs/2026-12-26_curves_dac_loop; extracted buffer, other cells
+   schematic).
 
 .. figure:: trim.png
 

@@ -94,7 +94,9 @@ whatever current it takes, and the loop settles at its own crossover near
 long units (their drain charge follows the gate, gm over Cdg near 50 kHz),
 which is what CL0 and CL1 (40 pF on pds together) are for. The pair also
 divides vdd as it ramps, so pds starts close to its final value and vpd
-comes to the line from above, where MF is strong. MF has its well on its
+comes to the line from above, where MF is strong. CL0 returns to vss, so
+supply ripple moves the line current, and with a trim code set supply
+rejection at 10 kHz falls below 50 dB at most codes. MF has its well on its
 source, which keeps pds above MNO's saturation at 3.0 V. The loop's
 margins are held by dacstab, at the probe Vdloop.
 

@@ -552,6 +552,13 @@ vref, mismatch in the transients and every kick of the settling benches.
      - high
      - A follower loop drives the DAC's line, biased at every code.
      - Rows startup_trimmed, trim_edge, dac_pm, dac_gm.
+   * - T2
+     - With a trim code set, supply rejection at 10 kHz falls below 50 dB
+       at most codes: CL0 returns pds to vss, so ripple moves the line
+       current.
+     - medium
+     - None yet.
+     - psrr runs at code 00000 only.
 
 Review of the buffer repair plan
 --------------------------------
