@@ -81,8 +81,9 @@ and trim_edge hold both cases at the startup row's 200 us, and the start-up
 curve in the datasheet shows vref approaching its final value at each code.
 A code change at the pins moves vref by less than 1 mV beyond the step
 itself. Where dvdd returns, the speed pin rises with it, and that edge lifts
-vref by 65 to 184 mV over the corners for about a microsecond, as any rise
-of the speed pin does (the datasheet's mode-switch curve); no row bounds it yet.
+vref by 65 to 184 mV over the corners for about a microsecond (trim_edge
+part 1, runs/2026-12-26_trim_dac/signoff, extracted buffer), as any rise of
+the speed pin does (the datasheet's mode-switch curve); no row bounds it yet.
 
 Every kick of top_fast, top_lp and mode_switch is judged now, not the first
 and the last eight. Fast settling is about twice what it was: the snubber
