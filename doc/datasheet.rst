@@ -109,14 +109,16 @@ Electrical characteristics
 Stretch rows gate nothing. The temperature coefficient under mismatch
 (tc_mismatch) is met. Supply rejection at 10 kHz in fast mode (psrr) is met
 at trim code 00000, where its figures are taken. With a trim code set it
-falls, and it fails the 50 dB at most codes, because the trim DAC's CL0
-returns to vss. Supply rejection at 10 MHz in fast mode (psrr_fast_10m) is
-unmet at -0.6 to 1.7 dB over the corners against the 20 dB it asks for, and
-stays on the pending list. Above the buffer's crossover Cm1 holds the output
-PMOS's gate to vref, so supply ripple appears between its gate and source
-and passes to vref nearly undiminished (design notes, "Supply ripple at the
-conversion clock"). Ripple on vdd at the conversion clock must therefore be
-filtered before it reaches blaref.
+falls, and it fails the 50 dB at most codes (at tt 34.7 to 49.0 dB at the
+four codes run, runs/2026-12-26_psrr_trimmed; extracted buffer, other cells
+schematic), because the trim DAC's CL0 returns to vss. Supply rejection at
+10 MHz in fast mode (psrr_fast_10m) is unmet at -0.6 to 1.7 dB over the
+corners against the 20 dB it asks for, and stays on the pending list. Above
+the buffer's crossover Cm1 holds the output PMOS's gate to vref, so supply
+ripple appears between its gate and source and passes to vref nearly
+undiminished (design notes, "Supply ripple at the conversion clock"). Ripple
+on vdd at the conversion clock must therefore be filtered before it reaches
+blaref.
 
 Typical curves
 --------------

@@ -558,7 +558,7 @@ vref, mismatch in the transients and every kick of the settling benches.
        current.
      - medium
      - None yet.
-     - psrr runs at code 00000 only.
+     - psrr runs at code 00000 only; runs/2026-12-26_psrr_trimmed.
 
 Review of the buffer repair plan
 --------------------------------
